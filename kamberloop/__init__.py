@@ -1,0 +1,1 @@
+"""kamber-loop measurement and model code."""
