@@ -43,21 +43,21 @@ XK4 copy i1 n4 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58
 XK5 copy i2 n5 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as XK3a
 
 * copy sum into na at twice its value
-XP1 p1 copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ lvt keeps na high at ss
+XP1 p1 copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt keeps na high at ss
 XP1c copy pc p1 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ pc unit density at 8 uA
-XP2a p2 copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matches XP1
-XP2b p2 copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matches XP1
+XP2a p2 copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XP1
+XP2b p2 copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XP1
 XP2ca na pc p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XP1c
 XP2cb na pc p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XP1c
 
 * difference diode, 2*sqrt(i1*i2)
-XP3a p3 na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matches XP1
-XP3b p3 na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matches XP1
+XP3a p3 na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XP1
+XP3b p3 na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XP1
 XP3ca na pc p3 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XP1c
 XP3cb na pc p3 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XP1c
 
 * output at half the difference
-XP4 p4 na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matches XP1
+XP4 p4 na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XP1
 XP4c out pc p4 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XP1c
 
 * wire loads
