@@ -88,8 +88,8 @@ XLf outf outf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 option num_threads=1
 
 op
-let supply_current = i(vcell)*1e6
-print supply_current
+let supply_current_iy4_ix4 = i(vcell)*1e6
+print supply_current_iy4_ix4
 
 * voltage injection
 ac dec 20 1k 10g
@@ -110,9 +110,8 @@ alter @izf[acmag]=1
 ac dec 20 1k 10g
 
 * Middlebrook: T = (Tv*Ti - 1)/(Tv + Ti + 2)
-* At low iy the gain dips below 1 near 4 MHz and returns above it until about 30 MHz, where the
-* iout copy's pole lifts the loop transconductance from gm1 to gm1 + gm2. The margin is taken at
-* the first and the last crossing, whichever is smaller.
+* Above the pole of the iout copy the loop transconductance rises from gm1 towards gm1 + gm2, so at
+* low iy the gain can cross 1 more than once. The margin is the smaller of the first and last crossing's.
 let tva = -ac1.v(fba)/ac1.v(fbina)
 let tia = i(vfa)/i(vza)
 let ta = (tva*tia - 1)/(tva + tia + 2)

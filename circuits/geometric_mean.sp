@@ -2,26 +2,30 @@
 .subckt geometric_mean vdd vss i1 i2 out nb nc pb pc
 
 * buffered diode 1
-XM1a i1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two units, Vov 0.22 V at 4 uA
-XM1b i1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second unit of M1
-XF1 vdd i1 g1 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, Vgs below 0 V keeps i1 low
-XS1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA follower sink
-XS1c g1 nc s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink cascode
-XC1 i1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, 75 deg follower loop margin
+XM1a i1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two units, Vov 0.2 V at 4 uA
+XM1b i1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second unit, Vov 0.42 V at 16 uA
+XF1 vdd i1 g1 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ native, wide for gm at 6 uA, keeps i1 low
+XS1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 6 uA, sinks the bypass network's charge on falling steps
+XS1c g1 nc s1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sink cascode
+XC1 i1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, loop margin with the bypassed gate node
 
 * buffered diode 2
 XM2a i2 g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches M1
 XM2b i2 g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches M1
-XF2 vdd i2 g2 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XF1
-XS2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA follower sink
-XS2c g2 nc s2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink cascode
-XC2 i2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ matches XC1
+XF2 vdd i2 g2 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XF1
+XS2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 6 uA, sinks the bypass network's charge on falling steps
+XS2c g2 nc s2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sink cascode
+XC2 i2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches XC1
 
 * averaging divider
-XR1 g1 mid vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, 1.25 uA at 3.5 and 35 uA inputs
+* M3's gate (17 fF) and Cw_mid load the midpoint, so the bypass capacitors must exceed 50 times
+* that load for the capacitive ratio to stay within 1 % of the resistive one. Bottom plates face g1 and g2.
+XR1 g1 mid vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, 1.3 uA at 3.5 and 35 uA
 XR2 mid g2 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ matches XR1
+XB1 mid g1 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ 1.2 pF, ratio error 0.8 % at tt
+XB2 mid g2 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ matches XB1
 
-* M3, four times beta1
+* M3, four times beta1 in eight units
 XM3a n3a mid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit 1 of 8
 XM3b n3a mid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit 2 of 8
 XM3c n3a mid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit 3 of 8
@@ -37,14 +41,14 @@ XM5 n5 g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 
 * cascodes
 * Natives driven from the input pins hold M3 and the copies near the pins' level, so channel-length modulation cancels.
-XK3a na i1 n3a vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ Vgs near 0 V at i3/2
+XK3a na i1 n3a vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drain 0 to 0.3 V under i1 over corners
 XK3b na i2 n3b vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XK3a
 XK4 copy i1 n4 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as XK3a
 XK5 copy i2 n5 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as XK3a
 
 * copy sum into na at twice its value
 XP1 p1 copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt keeps na high at ss
-XP1c copy pc p1 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ pc unit density at 8 uA
+XP1c copy pc p1 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ pc unit density at 16 uA
 XP2a p2 copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XP1
 XP2b p2 copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XP1
 XP2ca na pc p2 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XP1c
@@ -61,8 +65,8 @@ XP4 p4 na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps
 XP4c out pc p4 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XP1c
 
 * wire loads
-Cw_g1 g1 vss 5f
-Cw_g2 g2 vss 5f
+Cw_g1 g1 vss 65f $ bottom plate of XB1, 5 %
+Cw_g2 g2 vss 65f $ bottom plate of XB2, 5 %
 Cw_mid mid vss 2f
 Cw_s1 s1 vss 1f
 Cw_s2 s2 vss 1f

@@ -23,7 +23,7 @@ XTa5 vcn gda chop chopb vdd vss tgate
 XTa6 vcp gda chopb chop vdd vss tgate
 XTa7 neta vcp chop chopb vdd vss tgate
 XTa8 neta vcn chopb chop vdd vss tgate
-Xa vdd vss ixa gya gda neta nb nc pb pc cellset params: i0w={i0w} ilw={ilw}
+Xa vdd vss ixa gya gda neta nb nc pb pc cellset i0w={i0w} ilw={ilw}
 
 * cell set B
 XTb1 xn ixb chop chopb vdd vss tgate
@@ -34,7 +34,7 @@ XTb5 vcp gdb chop chopb vdd vss tgate
 XTb6 vcn gdb chopb chop vdd vss tgate
 XTb7 netb vcn chop chopb vdd vss tgate
 XTb8 netb vcp chopb chop vdd vss tgate
-Xb vdd vss ixb gyb gdb netb nb nc pb pc cellset params: i0w={i0w} ilw={ilw}
+Xb vdd vss ixb gyb gdb netb nb nc pb pc cellset i0w={i0w} ilw={ilw}
 
 Cw_vcp vcp vss 20f
 Cw_vcn vcn vss 20f
