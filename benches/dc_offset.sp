@@ -38,9 +38,11 @@ Vhn cm v1n 0
 
 .control
 option num_threads=1
+* more iterations a point, since the sweeps otherwise fall back to gmin stepping at most points
+option itl1=500 itl2=200
 
 * common-mode balance at zero input
-dc Vcm 0.5 1.0 0.002
+dc Vcm 0.62 0.86 0.004
 let total = i(vhp) + i(vhn)
 meas dc vbal when total=0
 alterparam vcm=$&vbal
@@ -50,12 +52,12 @@ reset
 alterparam chopv=0
 alterparam bitv=0
 reset
-dc Isig -30u 30u 0.1u
+dc Isig -4u 4u 0.1u
 let diff0 = i(vhp) - i(vhn)
 set first = $curplot
 alterparam bitv=1
 reset
-dc Isig -30u 30u 0.1u
+dc Isig -4u 4u 0.1u
 let mean = (i(vhp) - i(vhn) + {$first}.diff0) / 2
 meas dc null0 when mean=0
 set null0 = $&null0
@@ -63,12 +65,12 @@ set null0 = $&null0
 alterparam chopv=1
 alterparam bitv=0
 reset
-dc Isig -30u 30u 0.1u
+dc Isig -4u 4u 0.1u
 let diff0 = i(vhp) - i(vhn)
 set first = $curplot
 alterparam bitv=1
 reset
-dc Isig -30u 30u 0.1u
+dc Isig -4u 4u 0.1u
 let mean = (i(vhp) - i(vhn) + {$first}.diff0) / 2
 meas dc null1 when mean=0
 meas dc mean_low find mean at=-1u
