@@ -38,11 +38,12 @@ Vhn cm v1n 0
 
 .control
 option num_threads=1
-* more iterations a point, since the sweeps otherwise fall back to gmin stepping at most points
+* The sweeps take few points, because each point converges only through gmin stepping.
+* The differential current is close to linear in the input, so points 3 uA apart find its null.
 option itl1=500 itl2=200
 
 * common-mode balance at zero input
-dc Vcm 0.62 0.86 0.004
+dc Vcm 0.62 0.86 0.04
 let total = i(vhp) + i(vhn)
 meas dc vbal when total=0
 alterparam vcm=$&vbal
@@ -52,12 +53,12 @@ reset
 alterparam chopv=0
 alterparam bitv=0
 reset
-dc Isig -4u 4u 0.1u
+dc Isig -12u 12u 3u
 let diff0 = i(vhp) - i(vhn)
 set first = $curplot
 alterparam bitv=1
 reset
-dc Isig -4u 4u 0.1u
+dc Isig -12u 12u 3u
 let mean = (i(vhp) - i(vhn) + {$first}.diff0) / 2
 meas dc null0 when mean=0
 set null0 = $&null0
@@ -65,17 +66,17 @@ set null0 = $&null0
 alterparam chopv=1
 alterparam bitv=0
 reset
-dc Isig -4u 4u 0.1u
+dc Isig -12u 12u 3u
 let diff0 = i(vhp) - i(vhn)
 set first = $curplot
 alterparam bitv=1
 reset
-dc Isig -4u 4u 0.1u
+dc Isig -12u 12u 3u
 let mean = (i(vhp) - i(vhn) + {$first}.diff0) / 2
 meas dc null1 when mean=0
-meas dc mean_low find mean at=-1u
-meas dc mean_high find mean at=1u
-let gain = (mean_high - mean_low) / 2u
+meas dc mean_low find mean at=-3u
+meas dc mean_high find mean at=3u
+let gain = (mean_high - mean_low) / 6u
 set gain = $&gain
 let offset_chop0 = $null0 * 1e9
 let offset_chop1 = null1 * 1e9

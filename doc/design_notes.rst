@@ -15,3 +15,51 @@ Offset bench lost its vectors between sweeps
 The first dc_offset deck kept the per-phase results in vectors of the plot that was current before
 each sweep. Every new sweep makes a new current plot, so the loop variable disappeared after the first
 pass. The deck now runs the two chop phases as plain steps and carries results in control variables.
+
+Soft clamp on the discharge copies
+----------------------------------
+The first clamp was a series nfet with its gate on the nc cascode line. nc sits near 0.96 V, so the
+state copy under it left saturation from about 3 uA and the discharge term was compressed over the
+whole normal range (5.1 uA passed where 9.1 uA was asked, at tt). The clamp is now a min circuit: a
+limit source feeds the copy and an nfet diode takes the surplus, which a mirror removes from a second
+limit source. The copy stays saturated up to the limit (8 uA in the first integrator, 6 uA in the second).
+
+Geometric-mean cell
+-------------------
+- The output erred by 6 to 8 % at tt and ff, because M3 and the copies had their drains near 1.1 V while
+  the input pins sat at 0.5 to 0.75 V. Native cascodes gated by the input pins now hold those drains
+  just below the pins, so channel-length modulation cancels.
+- pfet_01v8 mirror diodes left the subtraction node near 0.3 V at ss_n40C_1v62. The mirror mains are
+  lvt pfets with pfet_01v8 cascodes on pc.
+- Without compensation the follower loop of each buffered diode had 31 to 33 degrees of margin and rang
+  near 550 MHz. A small MIM capacitor on each input pin gives more than 60 degrees.
+- The first loop-gain readings were false, because the injection copies shared bias lines. The bench now
+  gives each copy its own bias cell and opens the loop at the follower's gate. The opened copy is derived
+  from the cell netlist at run time, so it cannot go stale.
+- Ratio-matched bypass capacitors (1.2 pF a side, more than 50 times M3's gate) made the 2 uA follower
+  sinks slew, and settling took 190 ns. The sinks were raised to 6 uA and the followers widened, which
+  brought settling to 81 to 105 ns. The plan's 50 ns is not met yet (listed in signoff/pending).
+
+Squarer/divider cell
+--------------------
+- Errors of +44 % and -16 % at the corners of the 2 to 8 uA grid, from moderate inversion at 0.5 uA and
+  mobility loss at 32 uA. The cell uses W/L = 0.67 and a midpoint that leans towards M1's gate
+  (0.5225/0.4775 in both the resistors and the capacitors), which brings the worst error to 15.6 % at tt.
+- The gain on the ix = iy diagonal erred by -9 % at ss and +11 % at ff, because the core drains sat at
+  different levels. A native cascode on M2 and native diodes under the iy pin and n3 now put every core
+  drain one native VGS below its own node.
+- The loop gain crossed unity up to three times at small iy, because above the pole of the output copy
+  the loop transconductance rises from gm1 towards gm1 + gm2. The final sizing crosses once, and the
+  bench takes the smaller of the first and last crossings' margins.
+- A slow settling tail of about 3 % (400 ns) came from the 1 % ratio error that M3's gate leaves on the
+  midpoint, amplified at the output. The total divider resistance was cut to 200 kOhm.
+
+Input stage and comparator
+--------------------------
+- pfet_01v8 sub-units of w = 2.4 gave 1.40 uA instead of 1.2 uA, because current per width rises below
+  w = 4. The input stage uses w = 2 sub-units, with its bias and return sources built from the same unit.
+- Single wide cascodes against narrow ones moved the copy ratio by 0.43 % (a -150 nA systematic offset).
+  The copies now use repeated unit cascodes.
+- In the comparator, regular pfets left the sense node too low and put the inn buffer in triode at ss.
+  The mirror, follower and load are lvt pfets. A plain output inverter did not track the feedback node's
+  levels and stuck high at tt, so the output stage is a replica of the feedback amplifier.

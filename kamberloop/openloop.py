@@ -4,10 +4,10 @@ Run by signoff as a command bench. The opened copy is made from the cell netlist
 """
 
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
+
+from .command import deck_from_template, run_ngspice, signoff_files
 
 TEMPLATE = Path("benches/buffered_diode_loop.sp")
 CELL = "geometric_mean"
@@ -96,11 +96,7 @@ def open_cell(text):
 def write_deck(folder, header, netlist):
     opened = folder / f"{OPEN_CELL}.sp"
     opened.write_text(open_cell(Path(netlist).read_text()))
-    template = TEMPLATE.read_text()
-    title, body = template.split("\n", 1)
-    deck = folder / "buffered_diode_loop_run.sp"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n.include {opened}\n{body}")
-    return deck
+    return deck_from_template(TEMPLATE, folder / "buffered_diode_loop_run.sp", [header, netlist, opened])
 
 
 def read_figures(output):
@@ -119,23 +115,14 @@ def read_figures(output):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError:
-        raise SystemExit("openloop: run by signoff, which sets SIGNOFF_DIR, _HEADER and _NETLIST") from None
+    folder, header, netlist = signoff_files("openloop")
     try:
         deck = write_deck(folder, header, netlist)
     except OpenLoopError as error:
         raise SystemExit(f"openloop: {error}") from None
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / "buffered_diode_loop_run.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error", log):
-        raise SystemExit("openloop: ngspice failed, see buffered_diode_loop_run.log")
+    output = run_ngspice(deck, "openloop")
     try:
-        figures = read_figures(done.stdout)
+        figures = read_figures(output)
     except OpenLoopError as error:
         raise SystemExit(f"openloop: {error}") from None
     for name in FIGURES:

@@ -1,0 +1,58 @@
+import pytest
+
+from kamberloop import headroom
+
+LISTING = """
+  12 : m.xmod.xint1.xa.xmy1.msky130_fd_pr__nfet_01v8_lvt dy gy 0 0 nlowvt_model l=2
+  13 : m.xmod.xint1.xta1.xmn.msky130_fd_pr__nfet_01v8 a on b 0 nshort_model l=0.15
+  14 : m.xmod.xff.x0.msky130_fd_pr__pfet_01v8_hvt a b c d phvt_model l=0.15
+  15 : m.xmod.xbias.xmp1a.msky130_fd_pr__pfet_01v8 pm pb vdd vdd pshort_model l=2
+"""
+
+NAMES = ["m.xmod.xbias.xmp1a.msky130_fd_pr__pfet_01v8", "m.xmod.xint1.xa.xmy1.msky130_fd_pr__nfet_01v8_lvt"]
+
+
+def point(label, devices):
+    lines = [f"input {label}"]
+    for name, (vds, vdsat, current) in devices:
+        lines += [f"@{name}[vds] = {vds}", f"@{name}[vdsat] = {vdsat}", f"@{name}[id] = {current}"]
+    return "\n".join(lines) + "\n"
+
+
+def every_input(devices):
+    return "".join(point(label, devices) for label, _ in headroom.INPUTS)
+
+
+def test_devices_leave_out_switches_and_logic():
+    assert headroom.devices(LISTING) == NAMES
+
+
+def test_empty_listing_fails():
+    with pytest.raises(headroom.HeadroomError):
+        headroom.devices("no devices here")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_margin_in_either_order(order):
+    values = [(-0.30, -0.20, -4e-6), (0.50, 0.42, 6e-6)]
+    devices = [(NAMES[index], values[index]) for index in order]
+    for _, margin, name in headroom.margins(every_input(devices), [name for name, _ in devices]):
+        assert margin == pytest.approx(0.08)
+        assert name == NAMES[1]
+
+
+def test_idle_devices_are_skipped():
+    text = every_input(list(zip(NAMES, [(0.01, 0.2, 1e-12), (0.5, 0.3, 5e-6)])))
+    assert all(margin == pytest.approx(0.2) for _, margin, _ in headroom.margins(text, NAMES))
+
+
+def test_missing_operating_point_fails():
+    text = point("m15", list(zip(NAMES, [(0.5, 0.3, 5e-6)] * 2)))
+    with pytest.raises(headroom.HeadroomError):
+        headroom.margins(text, NAMES)
+
+
+def test_garbled_value_fails():
+    text = every_input(list(zip(NAMES, [(0.5, 0.3, 5e-6)] * 2)))
+    with pytest.raises(headroom.HeadroomError):
+        headroom.margins(text.replace("0.3", "0.3x", 1), NAMES)
