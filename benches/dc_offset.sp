@@ -39,7 +39,6 @@ Vhn cm v1n 0
 .control
 option num_threads=1
 * The sweeps take few points, because each point converges only through gmin stepping.
-* The differential current is close to linear in the input, so points 3 uA apart find its null.
 option itl1=500 itl2=200
 
 * common-mode balance at zero input
@@ -49,34 +48,36 @@ meas dc vbal when total=0
 alterparam vcm=$&vbal
 reset
 
-* null of the differential current averaged over both dac states, in each chop phase
+* null of the differential current averaged over both dac states, in each chop phase,
+* from a straight line through three points
 alterparam chopv=0
 alterparam bitv=0
 reset
-dc Isig -12u 12u 3u
+dc Isig -3u 3u 3u
 let diff0 = i(vhp) - i(vhn)
 set first = $curplot
 alterparam bitv=1
 reset
-dc Isig -12u 12u 3u
+dc Isig -3u 3u 3u
 let mean = (i(vhp) - i(vhn) + {$first}.diff0) / 2
-meas dc null0 when mean=0
+let slope0 = (mean[2] - mean[0]) / 6u
+let null0 = -mean[1] / slope0
+set slope0 = $&slope0
 set null0 = $&null0
 
 alterparam chopv=1
 alterparam bitv=0
 reset
-dc Isig -12u 12u 3u
+dc Isig -3u 3u 3u
 let diff0 = i(vhp) - i(vhn)
 set first = $curplot
 alterparam bitv=1
 reset
-dc Isig -12u 12u 3u
+dc Isig -3u 3u 3u
 let mean = (i(vhp) - i(vhn) + {$first}.diff0) / 2
-meas dc null1 when mean=0
-meas dc mean_low find mean at=-3u
-meas dc mean_high find mean at=3u
-let gain = (mean_high - mean_low) / 6u
+let slope1 = (mean[2] - mean[0]) / 6u
+let null1 = -mean[1] / slope1
+let gain = ($slope0 + slope1) / 2
 set gain = $&gain
 let offset_chop0 = $null0 * 1e9
 let offset_chop1 = null1 * 1e9

@@ -61,7 +61,8 @@ listed with its failing case, its severity, the fix and the bench or run that co
      - moderate
      - The headroom rule holds at the largest current each device carries; pfet sources are sized for a
        VDSAT of 0.2 V or less there.
-     - not run yet: the headroom figure at ss_n40C_1v62 is listed in signoff/pending
+     - the headroom bench (least VDS - VDSAT at the dc_conversion operating points), run by hand at
+       ss_n40C_1v62; not met yet and listed in signoff/pending
    * - R7
      - The squarer/divider loop could not be opened at the planned ports, and its loop gain changes by
        about 5:1 over Iy.
@@ -84,9 +85,9 @@ listed with its failing case, its severity, the fix and the bench or run that co
      - Devices that are never swapped (the inputs of the x mirrors, the iin split) keep the sign of
        their mismatch at every swap and bring back up to 0.9 uA of offset at 3 sigma.
      - serious
-     - The input stage swaps its x mirrors with the chop; what stays unswapped is listed in the
-       datasheet's offset table.
-     - dc_offset with 30 mismatch samples
+     - Not fixed yet. The input stage swaps only its two common-mode sources, and a split with two
+       chopped input diodes is estimated at 70 uA against its 50 uA budget.
+     - dc_offset with 30 mismatch samples (the offset row is listed in signoff/pending)
    * - S3
      - The anti-latch clamp was set at ss_n40C_1v62, but the squarer/divider's largest output is lowest
        when slow, hot and at low supply, where a clamp set cold lies above it.
