@@ -42,7 +42,7 @@ option num_threads=1
 option itl1=500 itl2=200
 
 * common-mode balance at zero input
-dc Vcm 0.62 0.86 0.04
+dc Vcm 0.5 0.95 0.05
 let total = i(vhp) + i(vhn)
 meas dc vbal when total=0
 alterparam vcm=$&vbal
