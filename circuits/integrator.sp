@@ -13,7 +13,7 @@ XC7 vcn vss sky130_fd_pr__cap_mim_m3_1 w={cw} l={cl}
 XC8 vcn vss sky130_fd_pr__cap_mim_m3_1 w={cw} l={cl}
 
 * cell set A
-* Set A serves the + capacitor while chop is low and the - capacitor while it is high, set B the
+* Set A serves the + capacitor while chop is high and the - capacitor while it is low, set B the
 * opposite. Inputs, state copies and the net output swap together, so each set's mismatch changes sign.
 XTa1 xp ixa chop chopb vdd vss tgate
 XTa2 xn ixa chopb chop vdd vss tgate
@@ -69,8 +69,9 @@ XMy2 dy dy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 XMy3 iy dy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * other state copy to the discharge cell, clamped to min(u, ilim)
-* ilim - max(0, ilim - u): the surplus of one limit source over the copy is taken off a second one
-XMl1 lim1 pb vdd vdd sky130_fd_pr__pfet_01v8 w={ilw} l=2 ad={0.29*ilw} as={0.29*ilw} pd={2*ilw+0.58} ps={2*ilw+0.58}
+* The copy takes what it can from one limit source and a diode takes the rest, which a mirror then
+* removes from a second limit source. The output is ilim - max(0, ilim - u).
+XMl1 lim1 pb vdd vdd sky130_fd_pr__pfet_01v8 w={ilw} l=2 ad={0.29*ilw} as={0.29*ilw} pd={2*ilw+0.58} ps={2*ilw+0.58} $ ilim = ilw/2 uA, above the states' range
 XMl2 dd pc lim1 vdd sky130_fd_pr__pfet_01v8 w={ilw} l=0.5 ad={0.29*ilw} as={0.29*ilw} pd={2*ilw+0.58} ps={2*ilw+0.58}
 XMd1 dd gd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMy1
 XMd2 dd dd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds dd near 0.7 V, copy saturated
@@ -84,8 +85,8 @@ Xgc vdd vss i0c sdo out nb nc pb pc geometric_mean
 Xgd vdd vss i0d id dis nb nc pb pc geometric_mean
 
 * discharge mirror
-XMm1 dis dis vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ saturated down to a 0.25 V state node
-XMm2 out dis vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMm1 dis dis vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vov near 0.2 V at 4 uA
+XMm2 out dis vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ saturated down to a 0.25 V state node
 
 Cw_r1 r1 vss 2f
 Cw_r2 r2 vss 2f

@@ -63,3 +63,26 @@ Input stage and comparator
 - In the comparator, regular pfets left the sense node too low and put the inn buffer in triode at ss.
   The mirror, follower and load are lvt pfets. A plain output inverter did not track the feedback node's
   levels and stuck high at tt, so the output stage is a replica of the feedback amplifier.
+
+Parameters on instance lines
+----------------------------
+The integrator first passed its sizes to the cell sets as ``cellset params: i0w=...``. That ran in a
+plain ngspice session, but under the sign-off start-up file (HSPICE compatibility) ngspice read
+``params:`` as a node and stopped with an unknown subcircuit. Instance lines now give the values
+plainly (``cellset i0w={i0w} ilw={ilw}``).
+
+Operating points that ignore .ic
+--------------------------------
+The first headroom runs used ngspice's ``op`` command, which ignores ``.ic``. The integrators then
+ran away from balance, the discharge clamps engaged, and the least margin read -650 mV on a clamped
+copy. The bench now reads each point at the start of a 1 ns transient, whose operating point holds the
+capacitors at their ``.ic`` values, like every whole-modulator deck.
+
+Slow offset sweeps
+------------------
+Under the sign-off start-up file, every point of the offset bench's DC sweeps converged only through
+gmin stepping, and one mismatch sample took over five minutes, which would have put 90 samples far
+past the CI budget. The bench now sweeps three points a chop phase and takes the null from the line
+through them, which brought a sample to under a minute. Per-phase nulls of up to 12 uA at
+ss_n40C_1v62 had fallen outside the first, narrower sweep, and the common-mode balance of some ff
+samples below 0.62 V, so both ranges were widened.

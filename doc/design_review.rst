@@ -38,7 +38,7 @@ listed with its failing case, its severity, the fix and the bench or run that co
        the clock frozen).
      - serious
      - Buffered diodes leave the squarer/divider limited by headroom only. Each state copy that feeds a
-       discharge cell passes through a series clamp. Whole-modulator decks start from .ic at balance
+       discharge cell is limited to min(u, i_lim). Whole-modulator decks start from .ic at balance
        without uic.
      - startup (every capacitor at 0 V); the recovery runs are not built yet and are listed in
        signoff/pending
@@ -46,10 +46,11 @@ listed with its failing case, its severity, the fix and the bench or run that co
      - Scaled on the static relation, the states leave 4 to 16 uA at -6 dBFS, and the crossings of
        transistors against MIM capacitors grow the peaks by 2.2 and 3.2 times.
      - serious
-     - The scaling was set on the square-root-domain loop equations (cell-level states of 2.6 to 5.6 uA
-       in the first integrator and 1.5 to 5.6 uA in the second over -15 to +10 uA DC).
-     - dc_density prints the four state currents; the crossing runs come with the corners work and are
-       listed in signoff/pending
+     - The scaling was set on the square-root-domain loop equations, with cell-level states near
+       4 uA in the first integrator and 3 uA in the second. At +10 uA DC the transistor-level states
+       stay within 3.1 to 5.8 uA and 2.4 to 4.6 uA over the three corners (dc_density, schematic).
+     - dc_density prints the four state currents; the -6 dBFS case needs the model, and the crossing
+       runs come with the corners work; both are listed in signoff/pending
    * - R5
      - Counted branch by branch, the supply came to about 555 uA and would grow towards 740 uA.
      - moderate

@@ -60,13 +60,9 @@ estimated wire loads, simulated in ngspice with the kit's models. Each names the
 | Squarer/divider phase margin, worst (Iy, Ix) pair | 62.5 deg | 63.7 deg | 62.6 deg | at least 45 deg | signoff run, squarer_divider_loop |
 | Buffered-diode phase margin | 63.7 deg | 67.0 deg | 62.8 deg | at least 45 deg (our own row) | signoff run, buffered_diode_loop |
 | Start-up from a supply ramp | 10.2 us | 11.8 us | 9.9 us | at most 100 us | signoff run, startup |
-| Offset, 3 sigma of 30 mismatch samples | 2.34 uA | 2.62 uA | 2.30 uA (26 samples) | at most 400 nA | signoff run, dc_offset (see below) |
+| Offset, mean ± 3 sigma of 30 mismatch samples | -2.34 to +1.96 uA | -2.62 to +2.28 uA | -2.27 to +1.61 uA | ±400 nA | signoff run, dc_offset |
 | Modulator supply current, 1.8 V | 629 uA | | | at most 600 uA with the decimator | signoff run, supply (modulator_current) |
 | Least VDS - VDSAT at the dc_conversion points | -29 mV | -108 mV | | at least 50 mV | hand run, headroom |
-
-The offset figures were taken from the 30 runs' logs of the signoff run as the largest of |mean ± 3
-sigma|, because the row reports no value while any run is void. At ff_085C_1v98, 4 runs were void, as
-their common-mode balance lay below the sweep, which has since been widened.
 
 The offset, supply and headroom figures miss their limits and stand in `signoff/pending` with the
 other open items: the model, the decimator and its flow, the layout and the datasheet are not built yet.
