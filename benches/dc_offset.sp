@@ -16,7 +16,7 @@ Rref vdd ref 10meg
 Xbias vdd 0 ref nb nc pb pc bias
 Xin vdd 0 sen chop xp xn fp fn nb nc pb pc input_stage
 Xdac vdd 0 bit bitn xp xn nb nc pb pc dac units=3
-Xint vdd 0 xp xn chop chopb v1p v1n nb nc pb pc integrator cw=80 cl=80 i0w=8
+Xint vdd 0 xp xn chop chopb v1p v1n nb nc pb pc integrator cw=74.5 cl=74.5 i0w=6 ilw=14
 
 * chop phase and dac state: static levels for the sweeps, running in the transient
 * (chop toggles every 8 clocks from 2 us, the dac bit every clock from 1 us)

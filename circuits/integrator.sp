@@ -2,7 +2,7 @@
 .subckt integrator vdd vss xp xn chop chopb vcp vcn nb nc pb pc params: cw=80 cl=80 i0w=8 ilw=16
 
 * state capacitors, top plate on the state node
-* four units a side, 51 pF at cw = cl = 80 for tau = 1.8 us
+* four units a side, 44 pF at cw = cl = 74.5 for tau = 1.8 us with i0 = 3 uA
 XC1 vcp vss sky130_fd_pr__cap_mim_m3_1 w={cw} l={cl}
 XC2 vcp vss sky130_fd_pr__cap_mim_m3_1 w={cw} l={cl}
 XC3 vcp vss sky130_fd_pr__cap_mim_m3_1 w={cw} l={cl}

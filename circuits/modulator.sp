@@ -6,7 +6,7 @@ Xin vdd vss iin chop xp xn x2p x2n nb nc pb pc input_stage
 
 * first integrator, chopped
 Xdac1 vdd vss bit bitn xp xn nb nc pb pc dac units=3
-Xint1 vdd vss xp xn chop chopb v1p v1n nb nc pb pc integrator cw=80 cl=80 i0w=8 ilw=16
+Xint1 vdd vss xp xn chop chopb v1p v1n nb nc pb pc integrator cw=74.5 cl=74.5 i0w=6 ilw=14
 
 * first state into the second integrator's input, 0.2 of each state
 * The second integrator takes D1 as a difference, so the first one's common mode never reaches it.
@@ -21,7 +21,7 @@ XMs8 x2p v1n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.2 ad=0.12 as=0.12 pd
 
 * second integrator, fixed sets
 Xdac2 vdd vss bit bitn x2p x2n nb nc pb pc dac units=1
-Xint2 vdd vss x2p x2n vss vdd v2p v2n nb nc pb pc integrator cw=60 cl=60 i0w=6 ilw=12
+Xint2 vdd vss x2p x2n vss vdd v2p v2n nb nc pb pc integrator cw=60 cl=60 i0w=4 ilw=11
 
 * quantizer
 XMq1 qp v2p vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ state transistor of the second integrator

@@ -22,7 +22,8 @@ The first clamp was a series nfet with its gate on the nc cascode line. nc sits 
 state copy under it left saturation from about 3 uA and the discharge term was compressed over the
 whole normal range (5.1 uA passed where 9.1 uA was asked, at tt). The clamp is now a min circuit: a
 limit source feeds the copy and an nfet diode takes the surplus, which a mirror removes from a second
-limit source. The copy stays saturated up to the limit (8 uA in the first integrator, 6 uA in the second).
+limit source. The copy stays saturated up to the limit (now 7 uA in the first integrator and 5.5 uA in the
+second).
 
 Geometric-mean cell
 -------------------
@@ -39,6 +40,15 @@ Geometric-mean cell
 - Ratio-matched bypass capacitors (1.2 pF a side, more than 50 times M3's gate) made the 2 uA follower
   sinks slew, and settling took 190 ns. The sinks were raised to 6 uA and the followers widened, which
   brought settling to 81 to 105 ns. The plan's 50 ns is not met yet (listed in signoff/pending).
+
+Supply over the limit
+---------------------
+The first whole-modulator supply run drew 629 uA at tt, over the specification's 600 uA before the
+decimator's share. The twelve translinear cells' followers (12 uA a geometric-mean cell) and the
+reference currents dominated. The references were cut to 3 uA and 2 uA (the first integrator's
+capacitors shrunk to 44 pF to keep tau at 1.8 us), the geometric-mean follower sinks to 5 uA and the
+clamp limits to 7 uA and 5.5 uA, which brought the modulator to 580 uA. The geometric-mean error at ff
+rose from 3.68 % to 3.88 % and its settling to 69 to 115 ns.
 
 Squarer/divider cell
 --------------------

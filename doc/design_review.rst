@@ -48,7 +48,7 @@ listed with its failing case, its severity, the fix and the bench or run that co
      - serious
      - The scaling was set on the square-root-domain loop equations, with cell-level states near
        4 uA in the first integrator and 3 uA in the second. At +10 uA DC the transistor-level states
-       stay within 3.1 to 5.8 uA and 2.4 to 4.6 uA over the three corners (dc_density, schematic).
+       stay within 3.1 to 5.9 uA and 2.4 to 4.6 uA over the three corners (dc_density, schematic).
      - dc_density prints the four state currents; the -6 dBFS case needs the model, and the crossing
        runs come with the corners work; both are listed in signoff/pending
    * - R5

@@ -18,32 +18,6 @@ sets are chopped against mismatch and flicker noise.
  iref --> bias --> cascode gate lines nb nc pb pc to every block
 ```
 
-## Design
-
-Each integrator half keeps its state on a MIM capacitor at the gate of nfet_01v8_lvt state
-transistors (beta 100 uA/V², w = 1, l = 2), whose drain current u is the state. The half charges its
-capacitor with GM(i0, SD(x, u)) and discharges it with GM(i0, u of the other half), which gives
-tau du/dt = x - sqrt(u+ u-). The difference of the states integrates the input difference, and the
-common mode settles where sqrt(u+ u-) equals the mean input, with no common-mode feedback. The
-copies of the other half's state that feed the discharge cells pass through a min(u, i_lim) clamp, so a
-runaway state cannot collapse the other half.
-
-The loop was scaled on the square-root-domain equations rather than on the linear loop. The cells see
-these currents:
-
-| Quantity | First integrator | Second integrator |
-|---|---|---|
-| Input x± | 4 uA ± 0.075 (iin - idac) | 3 uA ± (0.2 D1 + 0.025 (iin - idac)) |
-| Reference i0 | 4 uA | 3 uA |
-| Capacitor a half | 51 pF (4 × 80 × 80 um) | 29 pF (4 × 60 × 60 um) |
-| tau | 1.8 us | 1.2 us |
-| Clamp i_lim | 8 uA | 6 uA |
-| States at +10 uA DC over the three corners (schematic, signoff run, dc_density) | 3.1 to 5.8 uA | 2.4 to 4.6 uA |
-
-idac is ±20 uA, so the density is (1 + iin/20 uA)/2. The first integrator's dac pair steers 1.5 uA
-a side and the feed-forward pair 0.5 uA, which puts the loop filter's zero at 1.5 T. The first
-integrator's cell sets swap every 8 clocks (N = 8), driven by a ripple divider of kit flip-flops.
-
 ## Results
 
 All figures below come from the schematic: hand-written transistor netlists with junction areas and
@@ -53,15 +27,15 @@ estimated wire loads, simulated in ngspice with the kit's models. Each names the
 
 | Figure | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Limit | Run |
 |---|---|---|---|---|---|
-| Density at -15 / 0 / +10 uA DC, 200 clocks | 0.125 / 0.500 / 0.750 | | | error at most 0.03 | signoff run, dc_conversion |
+| Density at -15 / 0 / +10 uA DC, 200 clocks | 0.125 / 0.505 / 0.750 | | | error at most 0.03 | signoff run, dc_conversion |
 | Density at +10 uA DC, 200 clocks | 0.750 | 0.750 | 0.745 | 0.72 to 0.78 | signoff run, dc_density |
-| Geometric-mean error, 4 to 16 uA grid | 1.33 % | 2.19 % | 3.68 % | at most 5 % | signoff run, geometric_mean_sweep |
+| Geometric-mean error, 4 to 16 uA grid | 1.34 % | 2.19 % | 3.88 % | at most 5 % | signoff run, geometric_mean_sweep |
 | Comparator delay, 1 uA step | 10.7 ns | 12.0 ns | 10.5 ns | at most 50 ns | signoff run, comparator_step |
 | Squarer/divider phase margin, worst (Iy, Ix) pair | 62.5 deg | 63.7 deg | 62.6 deg | at least 45 deg | signoff run, squarer_divider_loop |
-| Buffered-diode phase margin | 63.7 deg | 67.0 deg | 62.8 deg | at least 45 deg (our own row) | signoff run, buffered_diode_loop |
-| Start-up from a supply ramp | 10.2 us | 11.8 us | 9.9 us | at most 100 us | signoff run, startup |
-| Offset, mean ± 3 sigma of 30 mismatch samples | -2.34 to +1.96 uA | -2.62 to +2.28 uA | -2.27 to +1.61 uA | ±400 nA | signoff run, dc_offset |
-| Modulator supply current, 1.8 V | 629 uA | | | at most 600 uA with the decimator | signoff run, supply (modulator_current) |
+| Buffered-diode phase margin | 60.3 deg | 65.0 deg | 60.5 deg | at least 45 deg (our own row) | signoff run, buffered_diode_loop |
+| Start-up from a supply ramp | 10.2 us | 11.6 us | 10.5 us | at most 100 us | signoff run, startup |
+| Offset, mean ± 3 sigma of 30 mismatch samples | -2.34 to +1.96 uA | -2.62 to +2.28 uA | -2.27 to +1.62 uA | ±400 nA | signoff run, dc_offset |
+| Modulator supply current, 1.8 V | 580 uA | | | at most 600 uA with the decimator | signoff run, supply (modulator_current) |
 | Least VDS - VDSAT at the dc_conversion points | -29 mV | -108 mV | | at least 50 mV | hand run, headroom |
 
 The offset, supply and headroom figures miss their limits and stand in `signoff/pending` with the
@@ -83,6 +57,32 @@ The tests (the Python tests, then `signoff run` on each configuration in signoff
     make test
 
 One bench at one corner while working: `make sim BENCH=dc_offset CORNER=ss_n40C_1v62`.
+
+## Design
+
+Each integrator half keeps its state on a MIM capacitor at the gate of nfet_01v8_lvt state
+transistors (beta 100 uA/V², w = 1, l = 2), whose drain current u is the state. The half charges its
+capacitor with GM(i0, SD(x, u)) and discharges it with GM(i0, u of the other half), which gives
+tau du/dt = x - sqrt(u+ u-). The difference of the states integrates the input difference, and the
+common mode settles where sqrt(u+ u-) equals the mean input, with no common-mode feedback. The
+copies of the other half's state that feed the discharge cells pass through a min(u, i_lim) clamp, so a
+runaway state cannot collapse the other half.
+
+The loop was scaled on the square-root-domain equations rather than on the linear loop. The cells see
+these currents:
+
+| Quantity | First integrator | Second integrator |
+|---|---|---|
+| Input x± | 4 uA ± 0.075 (iin - idac) | 3 uA ± (0.2 D1 + 0.025 (iin - idac)) |
+| Reference i0 | 3 uA | 2 uA |
+| Capacitor a half | 44 pF (4 × 74.5 × 74.5 um) | 29 pF (4 × 60 × 60 um) |
+| tau | 1.8 us | 1.44 us |
+| Clamp i_lim | 7 uA | 5.5 uA |
+| States at +10 uA DC over the three corners (schematic, signoff run, dc_density) | 3.1 to 5.9 uA | 2.4 to 4.6 uA |
+
+idac is ±20 uA, so the density is (1 + iin/20 uA)/2. The first integrator's dac pair steers 1.5 uA
+a side and the feed-forward pair 0.5 uA, which puts the loop filter's zero at 1.5 T. The first
+integrator's cell sets swap every 8 clocks (N = 8), driven by a ripple divider of kit flip-flops.
 
 ## Layout of the repository
 
