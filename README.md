@@ -20,7 +20,7 @@ sets are chopped against mismatch and flicker noise.
 
 ## Results
 
-All figures below come from the schematic: hand-written transistor netlists with junction areas and
+All figures below come from the schematic: transistor netlists with junction areas and
 estimated wire loads, simulated in ngspice with the kit's models. Each names the run that made it:
 "signoff run" is `signoff run signoff/kamber_loop.toml` on this commit's circuits, and "hand run" is a
 `signoff sim` of one bench, or a scratch bench, run outside CI.
@@ -88,9 +88,10 @@ integrator's cell sets swap every 8 clocks (N = 8), driven by a ripple divider o
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One block a file, hand-written SPICE subcircuits. Leaf cells are listed in signoff/kamber_loop.toml; integrator and modulator are parents that the decks include. |
+| circuits/ | One block a file, SPICE subcircuits. Leaf cells are listed in signoff/kamber_loop.toml; integrator and modulator are parents that the decks include. input_stage.sp, whose unit devices are repeated lines, is written by tools/write_input_stage.py. |
 | benches/ | ngspice decks, one for each row of the specification that is built |
-| kamberloop/ | Python: raw-file reader, density and start-up measurements, the supply bench |
+| kamberloop/ | Python: raw-file reader, density and start-up measurements, and the command benches (supply, headroom, buffered-diode loop) |
+| tools/ | The input stage's netlist writer |
 | signoff/ | The sign-off configuration, the locked limits (an exact copy) and the pending list |
 | doc/ | Design review table and design notes |
 | tests/ | Tests of the Python measurements; tests/faults/ holds planted faults |
