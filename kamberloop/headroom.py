@@ -1,6 +1,7 @@
 """Least VDS - VDSAT of the modulator's transistors at the dc conversion operating points.
 
-Run by signoff as a command bench. A first ngspice run lists the flattened devices, a second one prints
+Run by signoff as a command bench on the circuit of the dc_conversion deck, less its control block.
+A first ngspice run lists the flattened devices, a second one prints
 their operating points at -15, 0 and +10 uA. Devices that switch or rest in triode by design are left out.
 Each point is the start of a short transient, because ngspice's op command ignores .ic and would let
 the integrators run away from balance.
@@ -12,7 +13,7 @@ from pathlib import Path
 
 from .command import deck_from_template, run_ngspice, signoff_files
 
-TEMPLATE = Path("benches/headroom.sp")
+TEMPLATE = Path("benches/dc_conversion.sp")
 INPUTS = (("m15", "-15u"), ("0", "0"), ("p10", "10u"))
 LEAST_CURRENT = 100e-9
 
@@ -82,6 +83,9 @@ def main():
     folder, header, netlist = signoff_files("headroom")
     base = deck_from_template(TEMPLATE, folder / "headroom_list.sp", [header, netlist])
     text = base.read_text()
+    if ".control" not in text:
+        raise SystemExit(f"headroom: {TEMPLATE} has no control block to replace")
+    text = text[:text.index(".control")]
     base.write_text(text + "\n.control\noption num_threads=1\nop\nlisting e\n.endc\n.end\n")
     try:
         names = devices(run_ngspice(base, "headroom"))
