@@ -25,17 +25,10 @@ Cbs bs 0 5f
 .ic v(xmod.v1p)=0.73 v(xmod.v1n)=0.73 v(xmod.v2p)=0.70 v(xmod.v2n)=0.70
 
 .control
+* The dc_conversion command bench runs this circuit once for each input, as separate jobs.
 option num_threads=1
 save v(clk) v(bs)
 tran 20n 221u
 write dc_m15.raw
-alterparam iin=0
-reset
-tran 20n 221u
-write dc_0.raw
-alterparam iin=10u
-reset
-tran 20n 221u
-write dc_p10.raw
 .endc
 .end
