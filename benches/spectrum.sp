@@ -2,8 +2,9 @@ kamber-loop spectrum of a -6 dBFS sine
 .include ../circuits/integrator.sp
 .include ../circuits/modulator.sp
 .param record=4096 cycles=5 warmup=54
+.param clocks={record+warmup}
 .param tone={cycles/record*1meg}
-.csparam tstop={(record+warmup+1)*1u}
+.csparam tstop={(clocks+1)*1u}
 
 vdd vdd 0 {vdd}
 

@@ -27,8 +27,9 @@ XMA1 fb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 XMA2 fb sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * followers back onto sense
-* lvt nfet sources the difference when u+ wins, about 0.55 V above sense
-XMF1 vdd fb sense vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The nfet sits in its own p-well on sense, in deep n-well. With its body at vss the body effect put
+* its drop near 0.75 V at ss_n40C_1v62, fb ran into the rail and the loop gain stayed below 1.
+XMF1 vdd fb sense sense sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sources the difference when u+ wins, 0.47 to 0.63 V above sense
 * lvt pfet sinks it when u- wins, about 0.55 V below sense
 XMF2 vss fb sense vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -41,9 +42,12 @@ XMO2 outb fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1
 XMO3 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMO4 out outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* feedback compensation
+XCf fb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, 59 deg or more with a 1 uA input, 23 ns at most for the step
+
 Cw_gate gate vss 2f
 Cw_level level vss 1f
-Cw_sense sense vss 3f
+Cw_sense sense vss 12f $ with the p-well of XMF1 in its deep n-well
 Cw_mirror mirror vss 2f
 Cw_fb fb vss 2f
 Cw_outb outb vss 1f

@@ -5,17 +5,17 @@
 XM1a i1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two units, Vov 0.2 V at 4 uA
 XM1b i1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second unit, Vov 0.42 V at 16 uA
 XF1 vdd i1 g1 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ native, wide for gm at 6 uA, keeps i1 low
-XS1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 5 uA, sinks the bypass network's charge on falling steps
-XS1c g1 nc s1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sink cascode
-XC1 i1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, loop margin with the bypassed gate node
+XS1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.4 uA, sinks the bypass network's charge on falling steps
+XS1c g1 nc s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink cascode
+XC1 i1 vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, loop margin with the bypassed gate node at the 4.4 uA sink
 
 * buffered diode 2
 XM2a i2 g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches M1
 XM2b i2 g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches M1
 XF2 vdd i2 g2 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XF1
-XS2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 5 uA, sinks the bypass network's charge on falling steps
-XS2c g2 nc s2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sink cascode
-XC2 i2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches XC1
+XS2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XS1
+XS2c g2 nc s2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink cascode
+XC2 i2 vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ matches XC1
 
 * averaging divider
 * M3's gate (17 fF) and Cw_mid load the midpoint, so the bypass capacitors must exceed 50 times

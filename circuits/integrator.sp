@@ -70,14 +70,20 @@ XMy3 iy dy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 
 * other state copy to the discharge cell, clamped to min(u, ilim)
 * The copy takes what it can from one limit source and a diode takes the rest, which a mirror then
-* removes from a second limit source. The output is ilim - max(0, ilim - u).
-XMl1 lim1 pb vdd vdd sky130_fd_pr__pfet_01v8 w={ilw} l=2 ad={0.29*ilw} as={0.29*ilw} pd={2*ilw+0.58} ps={2*ilw+0.58} $ ilim = ilw/2 uA, above the states' range
-XMl2 dd pc lim1 vdd sky130_fd_pr__pfet_01v8 w={ilw} l=0.5 ad={0.29*ilw} as={0.29*ilw} pd={2*ilw+0.58} ps={2*ilw+0.58}
-XMd1 dd gd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMy1
-XMd2 dd dd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds dd near 0.7 V, copy saturated
-XMl3 lim2 pb vdd vdd sky130_fd_pr__pfet_01v8 w={ilw} l=2 ad={0.29*ilw} as={0.29*ilw} pd={2*ilw+0.58} ps={2*ilw+0.58}
-XMl4 id pc lim2 vdd sky130_fd_pr__pfet_01v8 w={ilw} l=0.5 ad={0.29*ilw} as={0.29*ilw} pd={2*ilw+0.58} ps={2*ilw+0.58}
-XMd3 id dd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* removes from a second limit source. The output is ilim - max(0, ilim - u). We form the surplus at
+* half scale and mirror it back doubled, which saves half a limit source. Both limit sources are built
+* from one unit, because a pfet's current per width rises at small widths.
+XMl1 lim1 pb vdd vdd sky130_fd_pr__pfet_01v8 w={ilw/2} l=2 ad={0.145*ilw} as={0.145*ilw} pd={ilw+0.58} ps={ilw+0.58} $ ilim/2, ilim = ilw/2 uA nominal
+XMl2 dd pc lim1 vdd sky130_fd_pr__pfet_01v8 w={ilw/2} l=0.5 ad={0.145*ilw} as={0.145*ilw} pd={ilw+0.58} ps={ilw+0.58}
+XMd1a dd gd dm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair of state transistors, u/2
+XMd1b dm gd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 % below a single copy at every corner, where an l=4 copy moved by 3 to 16 %
+XMd2 dd dd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds dd near 0.7 V, copy saturated
+XMl3a lim2a pb vdd vdd sky130_fd_pr__pfet_01v8 w={ilw/2} l=2 ad={0.145*ilw} as={0.145*ilw} pd={ilw+0.58} ps={ilw+0.58} $ two units of XMl1
+XMl4a id pc lim2a vdd sky130_fd_pr__pfet_01v8 w={ilw/2} l=0.5 ad={0.145*ilw} as={0.145*ilw} pd={ilw+0.58} ps={ilw+0.58}
+XMl3b lim2b pb vdd vdd sky130_fd_pr__pfet_01v8 w={ilw/2} l=2 ad={0.145*ilw} as={0.145*ilw} pd={ilw+0.58} ps={ilw+0.58}
+XMl4b id pc lim2b vdd sky130_fd_pr__pfet_01v8 w={ilw/2} l=0.5 ad={0.145*ilw} as={0.145*ilw} pd={ilw+0.58} ps={ilw+0.58}
+XMd3a id dd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice XMd2
+XMd3b id dd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cells
 Xsd vdd vss ix iy sdo fb fb nb nc pb pc squarer_divider
@@ -95,7 +101,9 @@ Cw_i0d i0d vss 3f
 Cw_dy dy vss 3f
 Cw_iy iy vss 3f
 Cw_lim1 lim1 vss 2f
-Cw_lim2 lim2 vss 2f
+Cw_lim2a lim2a vss 2f
+Cw_lim2b lim2b vss 2f
+Cw_dm dm vss 1f
 Cw_dd dd vss 3f
 Cw_id id vss 3f
 Cw_sdo sdo vss 3f

@@ -30,15 +30,15 @@ XCb mid fbin sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.1 $ 1.95 pF, the pair is 100
 
 * buffered diode for iy
 XF1 vdd iy g1 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, Vgs within 0.2 V of 0 V
-XS1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 6 uA, more than the divider gives g1 at iy = 0
-XS1c g1 nc s1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sink cascode
-XCi iy vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, 56 deg or more in the follower loop
+XS1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.4 uA, above the 4.2 uA the divider gives g1 at iy = 0 at tt
+XS1c g1 nc s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink cascode
+XCi iy vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, 59 deg or more in the follower loop
 
 * loop output to fb
 XF2 vdd n3 fb vss sky130_fd_pr__nfet_03v3_nvt w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide native, n3 within 0.25 V of fb at ss
-XS2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 6 uA follower sink, drives 1 pF on fbin
-XS2c fb nc s2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sink cascode
-XCc n3 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF dominant pole
+XS2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 5.6 uA follower sink, slews the 1 pF on fbin
+XS2c fb nc s2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sink cascode
+XCc n3 vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.35 pF dominant pole, below the follower's pole at the 5.6 uA sink
 
 * iy copy into the sum
 XM1c c1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XM1

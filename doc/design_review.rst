@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the requirements and the plan.
 They worked concrete cases through it by hand and with small Python models of the loop equations; no
-circuit was simulated in the review. A second review of the plan added cases S1 to S4. Each finding is
-listed with its failing case, its severity, the fix and the bench or run that covers it.
+circuit was simulated in the review. A second review of the plan added cases S1 to S4. The first
+transistor build was then run outside CI at cases no bench names and read as netlists and waveforms,
+which gave C1 to C9. A review of the revised splitter and supply budget gave D1 to D4, and one of the
+chop at every clock, the linearity target and the tolerance rule gave E1 to E5. Each finding is listed
+with its failing case, its severity, the fix and the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +106,112 @@ listed with its failing case, its severity, the fix and the bench or run that co
      - squarer_divider_loop reports the worst phase margin over (Iy, Ix) pairs that cover both
        integrators, including Iy = 1 and 2 uA with large Ix, and keeps the two original points.
      - squarer_divider_loop (divider_stability)
+   * - C1
+     - Thirty mismatch samples give -2.62 to +2.28 uA of offset at 3 sigma, six times the limit, because
+       the splitter's copies, flip and bias returns carry 1.9 to 3.7 uA of bias each and are never swapped.
+     - serious
+     - Two identical split paths trade roles at every swap, so their mismatch changes sign with the chop.
+     - dc_offset (offset, 30 samples, every corner)
+   * - C2
+     - The modulator already draws 581 uA at tt, and the two-path splitter adds about 30 uA.
+     - serious
+     - The follower sinks and the clamps are trimmed, each trim with its compensation.
+     - supply, which prints each block's current
+   * - C3
+     - The cells run at 2 to 3 uA (references and low states), below the 4 uA where the cell benches
+       start, and the 4 to 16 uA state range of the specification is not met.
+     - serious
+     - Cell benches cover the currents the loop uses; the state range is listed with its figures until
+       the supply allows larger states.
+     - squarer_divider_loop covers Iy down to 1 uA; the state range stands in signoff/pending
+   * - C4
+     - The squarer/divider errs by up to 15.6 % over its 2 to 8 uA grid and settles in 136 to 695 ns,
+       against 1 % and 50 ns in the plan.
+     - moderate
+     - The model reads the cell's table and step response from block runs at the corner.
+     - integrator_linearity shows the effect on the first integrator; the model is not built yet
+   * - C5
+     - The comparator's inverter amplifier and followers form a feedback loop with no stability figure.
+     - moderate
+     - A loop bench opens it with the sense node held off the trip point on either side.
+     - comparator_loop (comparator_stability)
+   * - C6
+     - The transient offset with no mismatch reads about -260 nA at tt, four times the static phases'
+       63 nA, possibly following the DAC's transition density.
+     - moderate
+     - The cause is found by holding the DAC bit or the chop, and cut in the circuit.
+     - dc_offset's no-mismatch transient at the three corners
+   * - C7
+     - A 4,096-clock -6 dBFS run on transistors gives 38.2 dB at tt and 39.4 dB at ss_n40C_1v62 against
+       60 dB, with an in-band floor that stays flat to the band edge.
+     - serious
+     - The causes of C8 and C9 are mended; the transistor spectrum is rerun at each attempt.
+     - make spectrum, recorded in doc/results.rst
+   * - C8
+     - Every chop swap loses about 125 ns of the previous clock's integrand, so at N = 8 the first
+       integrator's gain dips every eight clocks and folds shaped noise into the band.
+     - serious
+     - The chop swaps at every clock edge (N = 1), so the loss is the same at every clock.
+     - chop_swap (loss, its growth with the integrand, its direction and sign differences); make spectrum
+   * - C9
+     - With the chop held, a flat floor still caps the transistor SNDR near 42 dB. A first integrator
+       whose gain depends on its own state mixes the shaped noise into the band.
+     - serious
+     - The first integrator's gain is measured over the states the loop visits, and every long run uses a
+       tolerance shown converged clock by clock.
+     - integrator_linearity (tilt and bow); make spectrum
+   * - D1
+     - The second integrator cannot give up 77 uA without dropping its buffered diodes and clamps, which
+       brings back the latch at +19 uA.
+     - serious
+     - Both integrators keep both; all 24 follower sinks and the clamps are trimmed instead.
+     - supply; buffered_diode_loop and squarer_divider_loop at every corner
+   * - D2
+     - The offset budget added the systematic mean in root sum of squares, although the row judges the
+       mean plus and minus 3 sigma.
+     - serious
+     - The budget adds the mean linearly, with the DAC charge, switch injection and sensor leak as mean lines.
+     - dc_offset; the budget in doc/results.rst
+   * - D3
+     - With the first build's sizes each chop phase still carries about 2.4 uA at 3 sigma, which the loop
+       absorbs as a square wave that pushes one phase past full scale above +17.6 uA.
+     - serious
+     - The path copies and flips are sized for about 1 uA a phase at 3 sigma.
+     - dc_offset prints offset_chop0 and offset_chop1
+   * - D4
+     - At each swap the idle path's diode node moves by the step of VGS(I_B + iin), the same sign in both
+       directions, which is a gain error and a second harmonic of -71 dBc at N = 1.
+     - moderate
+     - Inside the 60 dB row at N = 1; the splitter's swap at ±15 uA goes into the model's block runs.
+     - not run yet; listed with the model in signoff/pending
+   * - E1
+     - The first sub-targets (2 % tilt, 2 ns between swap directions, 4 nA noise) summed to 57.7 to 59.9 dB
+       at tt before corners.
+     - serious
+     - One error-power budget that sums to 62.1 dB at tt: tilt 0.7 %, bow 1.5 %, swap growth 0.15 ns/uA,
+       directions within 1.5 ns, noise 3 nA rms.
+     - integrator_linearity, chop_swap
+   * - E2
+     - At N = 1 a swap loss that grows 0.68 ns/uA with the previous integrand is a third harmonic near
+       -60 dBc.
+     - serious
+     - chop_swap sweeps the integrand over ±5 to ±35 uA in both signs and prints the growth.
+     - chop_swap (swap_loss_slope)
+   * - E3
+     - A single SNDR estimate spreads by about 2 dB at 2,048 clocks, so a 1 dB difference between two
+       runs proves nothing.
+     - serious
+     - Convergence is judged clock by clock (the first differing bit and the state error before it), and
+       each recorded SNDR gives its spread.
+     - kamberloop.convergence on runs at two tolerances, recorded in doc/results.rst
+   * - E4
+     - The block benches that feed the model ran at a tolerance coarser than what they resolve.
+     - serious
+     - chop_swap, integrator_linearity and integrator_gain run at a tolerance shown converged and print
+       their resolution.
+     - those benches
+   * - E5
+     - A 221-clock deck takes about 7 minutes, and dc_conversion's three inputs in one job about 20.
+     - moderate
+     - dc_conversion runs one job an input; each bench's time is recorded.
+     - the run times in doc/results.rst

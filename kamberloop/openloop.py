@@ -1,10 +1,12 @@
-"""Loop gain of the geometric-mean cell's first buffered diode, opened at its follower's gate.
+"""Loop gains of the cells' local feedback loops, each opened in a copy of the cell made from the run's netlist.
 
-Run by signoff as a command bench. The opened copy is made from the cell netlist of the run, so it always matches the cell.
+Run by signoff as command benches: no argument for the geometric-mean cell's first buffered diode,
+"comparator" for the comparator's inverter feedback.
 """
 
 import math
 import re
+import sys
 from pathlib import Path
 
 from .command import deck_from_template, run_ngspice, signoff_files
@@ -14,6 +16,13 @@ CELL = "geometric_mean"
 OPEN_CELL = "geometric_mean_open"
 OPEN_GATE = "fg1"
 FIGURES = ("phase_margin", "phase_margin_4u", "phase_margin_16u", "ugf_4u", "ugf_16u", "loop_gain_db", "copy_error_pct")
+
+COMPARATOR_TEMPLATE = Path("benches/comparator_loop.sp")
+COMPARATOR = "comparator"
+COMPARATOR_OPEN = "comparator_open"
+COMPARATOR_GATE = "fg"
+COMPARATOR_CASES = ("phase_margin_pos", "phase_margin_neg")
+COMPARATOR_FIGURES = (*COMPARATOR_CASES, "ugf_pos", "ugf_neg", "loop_gain_pos_db", "loop_gain_neg_db")
 NUMBER = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -93,41 +102,102 @@ def open_cell(text):
     return "\n".join(lines) + "\n"
 
 
+def comparator_followers(body):
+    """The two followers of the comparator's feedback (drain on a supply, the same gate and source),
+    the amplifier output on their gates, and the sense node on their sources, which must be the gate
+    of a device that drives that output."""
+    supplies = set(body[0].split()[2:4])
+    devices = transistors(body)
+    pairs = {}
+    for name, pins in devices:
+        if pins[0] in supplies and pins[2] not in supplies and pins[1] not in supplies:
+            pairs.setdefault((pins[1], pins[2]), []).append(name)
+    found = [(gate, source, names) for (gate, source), names in pairs.items() if len(names) == 2]
+    if len(found) != 1:
+        raise OpenLoopError(f"found {len(found)} follower pairs in {COMPARATOR}, expected one")
+    gate, source, names = found[0]
+    if not any(pins[0] == gate and pins[1] == source for _, pins in devices):
+        raise OpenLoopError(f"no amplifier drives {gate} from {source}, so the followers close no loop")
+    return names, gate, source
+
+
+def open_comparator(text):
+    """A copy of the comparator named comparator_open, with the amplifier output as an extra port and
+    the followers' gates on a second one, fg."""
+    body = cell_body(text, COMPARATOR)
+    names, gate, _ = comparator_followers(body)
+    if gate == COMPARATOR_GATE or COMPARATOR_GATE in body[0].split():
+        raise OpenLoopError(f"{COMPARATOR} already uses the name {COMPARATOR_GATE}")
+    ports = body[0].split()[2:]
+    if gate in ports:
+        raise OpenLoopError(f"the amplifier output {gate} is already a port of {COMPARATOR}")
+    lines = [f".subckt {COMPARATOR_OPEN} {' '.join(ports)} {gate} {COMPARATOR_GATE}"]
+    for line in body[1:]:
+        if line.split()[:1] and line.split()[0] in names:
+            device, pins, rest = nodes(line)
+            pins[1] = COMPARATOR_GATE
+            line = " ".join([device, *pins, *rest])
+        if line.strip():
+            lines.append(line)
+    lines.append(f".ends {COMPARATOR_OPEN}")
+    return "\n".join(lines) + "\n"
+
+
 def write_deck(folder, header, netlist):
     opened = folder / f"{OPEN_CELL}.sp"
     opened.write_text(open_cell(Path(netlist).read_text()))
     return deck_from_template(TEMPLATE, folder / "buffered_diode_loop_run.sp", [header, netlist, opened])
 
 
-def read_figures(output):
-    """The figures printed as name = number; phase_margin must be among them."""
+def write_comparator_deck(folder, header, netlist):
+    opened = folder / f"{COMPARATOR_OPEN}.sp"
+    opened.write_text(open_comparator(Path(netlist).read_text()))
+    return deck_from_template(COMPARATOR_TEMPLATE, folder / "comparator_loop_run.sp", [header, netlist, opened])
+
+
+def read_figures(output, names=FIGURES, required=("phase_margin",)):
+    """The figures printed as name = number; every required one must be among them."""
     figures = {}
     for line in output.splitlines():
         match = NUMBER.match(line.strip())
-        if match and match.group(1) in FIGURES:
+        if match and match.group(1) in names:
             try:
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise OpenLoopError(f"unreadable {match.group(1)}: {match.group(2)}") from None
-    if "phase_margin" not in figures or not math.isfinite(figures["phase_margin"]):
-        raise OpenLoopError("the run printed no phase_margin")
+    for name in required:
+        if name not in figures or not math.isfinite(figures[name]):
+            raise OpenLoopError(f"the run printed no {name}")
     return figures
 
 
-def main():
-    folder, header, netlist = signoff_files("openloop")
+def comparator_margin(figures):
+    """The worse of the two followers' phase margins."""
+    return min(figures[name] for name in COMPARATOR_CASES)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], [COMPARATOR]):
+        raise SystemExit(f"openloop: unknown loop {' '.join(argv)}; give none or {COMPARATOR}")
+    comparator = argv == [COMPARATOR]
+    bench = "comparator_loop" if comparator else "openloop"
+    folder, header, netlist = signoff_files(bench)
     try:
-        deck = write_deck(folder, header, netlist)
+        deck = (write_comparator_deck if comparator else write_deck)(folder, header, netlist)
     except OpenLoopError as error:
-        raise SystemExit(f"openloop: {error}") from None
-    output = run_ngspice(deck, "openloop")
+        raise SystemExit(f"{bench}: {error}") from None
+    output = run_ngspice(deck, bench)
     try:
-        figures = read_figures(output)
+        if comparator:
+            figures = read_figures(output, COMPARATOR_FIGURES, COMPARATOR_CASES)
+            figures = {"phase_margin": comparator_margin(figures), **figures}
+        else:
+            figures = read_figures(output)
     except OpenLoopError as error:
-        raise SystemExit(f"openloop: {error}") from None
-    for name in FIGURES:
-        if name in figures:
-            print(f"{name} = {figures[name]:.4g}")
+        raise SystemExit(f"{bench}: {error}") from None
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

@@ -66,3 +66,69 @@ def test_phase_margin_is_read():
 def test_garbled_output_fails(output):
     with pytest.raises(openloop.OpenLoopError):
         openloop.read_figures(output)
+
+
+COMPARATOR = """* comparator
+.subckt comparator vdd vss inp inn out nb nc pb pc
+XMB1 sense gate inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 sense mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA1 fb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2 fb sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMF1 vdd fb sense sense sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower
+XMF2 vss fb sense vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO2 outb fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMO4 out outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCf fb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Cw_fb fb vss 2f
+.ends comparator
+"""
+
+COMPARATOR_OUTPUT = """Circuit: comparator_loop
+sense_pos = 8.4e-01
+phase_margin_pos = 6.408000e+01
+phase_margin_neg = 7.431000e+01
+ugf_pos = 5.304000e+01
+"""
+
+
+def test_comparator_opening_moves_both_follower_gates_and_nothing_else():
+    lines = openloop.open_comparator(COMPARATOR).splitlines()
+    assert lines[0] == ".subckt comparator_open vdd vss inp inn out nb nc pb pc fb fg"
+    assert lines[-1] == ".ends comparator_open"
+    gated = [line.split()[0] for line in lines if " fg " in line + " " and not line.startswith(".")]
+    assert gated == ["XMF1", "XMF2"]
+    assert any(line.startswith("XMF1 vdd fg sense sense sky130_fd_pr__nfet_01v8_lvt") and "ad=0.29" in line for line in lines)
+    assert any(line.startswith("XMO2 outb fb vss vss") for line in lines)
+    assert any(line.startswith("XMA2 fb sense vss vss") for line in lines)
+
+
+@pytest.mark.parametrize("dropped", ["XMF2", "XMA2"])
+def test_comparator_without_a_follower_or_the_amplifier_fails(dropped):
+    text = "\n".join(line for line in COMPARATOR.splitlines() if not line.startswith(dropped))
+    with pytest.raises(openloop.OpenLoopError):
+        openloop.open_comparator(text)
+
+
+def test_comparator_missing_from_the_netlist_fails():
+    with pytest.raises(openloop.OpenLoopError):
+        openloop.open_comparator(COMPARATOR.replace("comparator", "other_cell"))
+
+
+@pytest.mark.parametrize("pos, neg", [(64.08, 74.31), (74.31, 64.08)])
+def test_comparator_margin_is_the_worse_follower(pos, neg):
+    output = COMPARATOR_OUTPUT.replace("6.408000e+01", f"{pos}").replace("7.431000e+01", f"{neg}")
+    figures = openloop.read_figures(output, openloop.COMPARATOR_FIGURES, openloop.COMPARATOR_CASES)
+    assert openloop.comparator_margin(figures) == pytest.approx(64.08)
+    assert figures["ugf_pos"] == pytest.approx(53.04)
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    COMPARATOR_OUTPUT.replace("phase_margin_neg = 7.431000e+01\n", ""),
+    COMPARATOR_OUTPUT.replace("phase_margin_pos = 6.408000e+01", "phase_margin_pos = nan"),
+    COMPARATOR_OUTPUT.replace("phase_margin_neg = 7.431000e+01", "phase_margin_neg = 7.4x1e+01"),
+])
+def test_comparator_missing_or_garbled_margin_fails(output):
+    with pytest.raises(openloop.OpenLoopError):
+        openloop.read_figures(output, openloop.COMPARATOR_FIGURES, openloop.COMPARATOR_CASES)
