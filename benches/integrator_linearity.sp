@@ -1,0 +1,278 @@
+kamber-loop integrator gain against its own state, both integrators, capacitors held
+.include ../circuits/integrator.sp
+.param chopv=0
+
+vdd vdd 0 {vdd}
+
+* reference, 10 uA behind 10 Megohm
+Iref vdd ref dc 10u
+Rref vdd ref 10meg
+Xbias vdd 0 ref nb nc pb pc bias
+
+* chop phase of the first integrator, static
+Vchop chopin 0 dc {chopv*vdd}
+Xchop1 chopin 0 0 vdd vdd chopb sky130_fd_sc_hd__inv_2
+Xchop2 chopb 0 0 vdd vdd chop sky130_fd_sc_hd__inv_2
+
+* inputs behind 10 Megohm, x+ - x- set by Id1 and Id2
+Ix1p vdd x1p dc 4u
+Rx1p vdd x1p 10meg
+Ix1n vdd x1n dc 4u
+Rx1n vdd x1n 10meg
+Id1 x1n x1p dc 0
+Ix2p vdd x2p dc 3u
+Rx2p vdd x2p 10meg
+Ix2n vdd x2n dc 3u
+Rx2n vdd x2n 10meg
+Id2 x2n x2p dc 0
+
+Xint1 vdd 0 x1p x1n chop chopb v1p v1n nb nc pb pc integrator cw=74.5 cl=74.5 i0w=6 ilw=14
+Xint2 vdd 0 x2p x2n 0 vdd v2p v2n nb nc pb pc integrator cw=60 cl=60 i0w=4 ilw=11
+
+* state span
+* A clock of a 20 uA integrand moves D1 by 0.15 x 20 uA x 1 us / 1.8 us = 1.67 uA, and at -6 dBFS
+* the first state carries about +-1.8 clocks of it, so D1 spans +-3 uA. The loop equations of the
+* Scaling section (x1 = 4 uA +- 0.075 e, x2 = 3 uA +- (0.2 D1 + 0.025 e), 8192 clocks of a -6 dBFS
+* sine) give D1 within +-2.9 uA and D2 within +-1.9 uA, so D2 spans +-2 uA. Each point sets
+* u = sqrt(ub^2 + D^2/4) +- D/2, where ub is the state at the common-mode balance, so sqrt(u+ u-)
+* stays at the balance across the span.
+
+* holds, a common level and an offset for each capacitor, capacitor currents sensed
+Vc1 c1 0 dc 0.72
+Vo1p v1p c1 dc 0
+Vo1n v1n c1 dc 0
+Vc2 c2 0 dc 0.7
+Vo2p v2p c2 dc 0
+Vo2n v2n c2 dc 0
+
+* state probes at each hold and 2 mV either side of it, drains at the cells' own drain level
+Vdrain drain 0 dc {vdd-0.75}
+Vg1pu g1pu v1p dc 2m
+Vg1pd v1p g1pd dc 2m
+Vg1nu g1nu v1n dc 2m
+Vg1nd v1n g1nd dc 2m
+Vg2pu g2pu v2p dc 2m
+Vg2pd v2p g2pd dc 2m
+Vg2nu g2nu v2n dc 2m
+Vg2nd v2n g2nd dc 2m
+Xq1p drain v1p stateprobe
+Xq1pu drain g1pu stateprobe
+Xq1pd drain g1pd stateprobe
+Xq1n drain v1n stateprobe
+Xq1nu drain g1nu stateprobe
+Xq1nd drain g1nd stateprobe
+Xq2p drain v2p stateprobe
+Xq2pu drain g2pu stateprobe
+Xq2pd drain g2pd stateprobe
+Xq2n drain v2n stateprobe
+Xq2nu drain g2nu stateprobe
+Xq2nd drain g2nd stateprobe
+
+.subckt stateprobe drain gate
+Vi drain d 0
+XM d gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends stateprobe
+
+.control
+option num_threads=1
+
+* The gain is the change of gm+ iC+ - gm- iC- (C du+/dt - C du-/dt) between x+ - x- = +d and -d,
+* with d = 3 uA in the first integrator and 1 uA in the second, the parts of a 20 uA integrand.
+* Each figure is taken at two tolerances, and their largest change is printed as the resolution.
+foreach pass 1 2
+  foreach phase 0 1
+    alterparam chopv=$phase
+    reset
+    if $pass = 1
+      option reltol=1e-4 abstol=1e-13 vntol=1e-7
+    else
+      option reltol=1e-5 abstol=1e-14 vntol=1e-8
+    end
+
+    * common-mode balances, where iC+ + iC- = 0 at D = 0 and x+ = x-, coarse then fine
+    dc Vc1 0.6 0.85 0.05
+    let total = i(vo1p) + i(vo1n)
+    meas dc balance1 when total=0
+    let low = balance1 - 0.02
+    let high = balance1 + 0.02
+    dc Vc1 $&low $&high 0.01
+    let total = i(vo1p) + i(vo1n)
+    meas dc balance1 when total=0
+    set balance1 = $&balance1
+    if $phase = 0
+      dc Vc2 0.55 0.85 0.05
+      let total = i(vo2p) + i(vo2n)
+      meas dc balance2 when total=0
+      let low = balance2 - 0.02
+      let high = balance2 + 0.02
+      dc Vc2 $&low $&high 0.01
+      let total = i(vo2p) + i(vo2n)
+      meas dc balance2 when total=0
+      set balance2 = $&balance2
+    end
+    alter vc1 dc = $balance1
+    alter vc2 dc = $balance2
+    op
+    let ub1 = (i(v.xq1p.vi) + i(v.xq1n.vi)) / 2
+    let ub2 = (i(v.xq2p.vi) + i(v.xq2n.vi)) / 2
+    set ub1 = $&ub1
+    set ub2 = $&ub2
+
+    * walk out from D = 0 in each direction, each hold guessed from the last point's state and gm
+    * The states are read back rather than servoed, because a servo on the probes pushed every
+    * operating point into source stepping, at 4 s a point.
+    foreach n 0 1 2 3 4 5 6 -1 -2 -3 -4 -5 -6
+      if $n = 0
+        set o1p = 0
+        set o1n = 0
+        set o2p = 0
+        set o2n = 0
+        set u1p = $ub1
+        set u1n = $ub1
+        set u2p = $ub2
+        set u2n = $ub2
+        set g1p = 1
+        set g1n = 1
+        set g2p = 1
+        set g2n = 1
+      end
+      if $n = -1
+        set o1p = $zero_o1p
+        set o1n = $zero_o1n
+        set o2p = $zero_o2p
+        set o2n = $zero_o2n
+        set u1p = $zero_u1p
+        set u1n = $zero_u1n
+        set u2p = $zero_u2p
+        set u2n = $zero_u2n
+        set g1p = $zero_g1p
+        set g1n = $zero_g1n
+        set g2p = $zero_g2p
+        set g2n = $zero_g2n
+      end
+      let target = 0.5e-6 * ($n)
+      let o1p = ($o1p) + (sqrt(($ub1)^2 + target^2/4) + target/2 - ($u1p)) / ($g1p)
+      let o1n = ($o1n) + (sqrt(($ub1)^2 + target^2/4) - target/2 - ($u1n)) / ($g1n)
+      let target = 0.5e-6 * ($n) / 1.5
+      let o2p = ($o2p) + (sqrt(($ub2)^2 + target^2/4) + target/2 - ($u2p)) / ($g2p)
+      let o2n = ($o2n) + (sqrt(($ub2)^2 + target^2/4) - target/2 - ($u2n)) / ($g2n)
+      set o1p = $&o1p
+      set o1n = $&o1n
+      set o2p = $&o2p
+      set o2n = $&o2n
+      alter vo1p dc = $o1p
+      alter vo1n dc = $o1n
+      alter vo2p dc = $o2p
+      alter vo2n dc = $o2n
+
+      alter id1 dc = 1.5u
+      alter id2 dc = 0.5u
+      op
+      set plus = $curplot
+      alter id1 dc = -1.5u
+      alter id2 dc = -0.5u
+      op
+      alter id1 dc = 0
+      alter id2 dc = 0
+
+      let u1p = i(v.xq1p.vi)
+      let u1n = i(v.xq1n.vi)
+      let u2p = i(v.xq2p.vi)
+      let u2n = i(v.xq2n.vi)
+      let g1p = (i(v.xq1pu.vi) - i(v.xq1pd.vi)) / 4m
+      let g1n = (i(v.xq1nu.vi) - i(v.xq1nd.vi)) / 4m
+      let g2p = (i(v.xq2pu.vi) - i(v.xq2pd.vi)) / 4m
+      let g2n = (i(v.xq2nu.vi) - i(v.xq2nd.vi)) / 4m
+      let gain1 = g1p * ({$plus}.i(vo1p) - i(vo1p)) - g1n * ({$plus}.i(vo1n) - i(vo1n))
+      let gain2 = g2p * ({$plus}.i(vo2p) - i(vo2p)) - g2n * ({$plus}.i(vo2n) - i(vo2n))
+      let state1 = u1p - u1n
+      let state2 = u2p - u2n
+      if $n = 0
+        set zero = $curplot
+        set list1 = "(0)"
+        set list2 = "(0)"
+        set states1 = "($&state1)"
+        set states2 = "($&state2)"
+      else
+        let change1 = gain1 / {$zero}.gain1 - 1
+        let change2 = gain2 / {$zero}.gain2 - 1
+        set list1 = ( $list1 "($&change1)" )
+        set list2 = ( $list2 "($&change2)" )
+        set states1 = ( $states1 "($&state1)" )
+        set states2 = ( $states2 "($&state2)" )
+      end
+      set u1p = $&u1p
+      set u1n = $&u1n
+      set u2p = $&u2p
+      set u2n = $&u2n
+      set g1p = $&g1p
+      set g1n = $&g1n
+      set g2p = $&g2p
+      set g2n = $&g2n
+      if $n = 0
+        set zero_o1p = $o1p
+        set zero_o1n = $o1n
+        set zero_o2p = $o2p
+        set zero_o2n = $o2n
+        set zero_u1p = $u1p
+        set zero_u1n = $u1n
+        set zero_u2p = $u2p
+        set zero_u2n = $u2n
+        set zero_g1p = $g1p
+        set zero_g1n = $g1n
+        set zero_g2p = $g2p
+        set zero_g2n = $g2n
+      end
+    end
+
+    * gains as changes from their value at D = 0
+    compose gain1 values $list1
+    compose gain2 values $list2
+    compose state1 values $states1
+    compose state2 values $states2
+    let norm = 1 + gain1
+    let centre = mean(state1)
+    let slope = mean((state1 - centre) * (norm - mean(norm))) / mean((state1 - centre)^2)
+    let tilt = slope * (vecmax(state1) - vecmin(state1)) * 100
+    if $phase = 0
+      set phase0 = $curplot
+      set tilt_phase0 = $&tilt
+    else
+      set tilt_phase1 = $&tilt
+    end
+  end
+
+  * best straight lines through the gains normalised at D = 0, the first over both phases
+  * With no mismatch the halves are mirror images, so the gain is even in D and its tilt reads zero.
+  let norm1 = 1 + (gain1 + {$phase0}.gain1) / 2
+  let states = (state1 + {$phase0}.state1) / 2
+  let centre = mean(states)
+  let slope = mean((states - centre) * (norm1 - mean(norm1))) / mean((states - centre)^2)
+  let gain_tilt_1 = slope * (vecmax(states) - vecmin(states)) * 100
+  let gain_bow_1 = vecmax(abs(norm1 - mean(norm1) - slope * (states - centre))) * 100
+  let states = {$phase0}.state2
+  let norm2 = 1 + {$phase0}.gain2
+  let centre = mean(states)
+  let slope = mean((states - centre) * (norm2 - mean(norm2))) / mean((states - centre)^2)
+  let gain_tilt_2 = slope * (vecmax(states) - vecmin(states)) * 100
+  let gain_bow_2 = vecmax(abs(norm2 - mean(norm2) - slope * (states - centre))) * 100
+  if $pass = 1
+    set coarse = $curplot
+  end
+end
+
+let gain_tilt_1_phase0 = $tilt_phase0
+let gain_tilt_1_phase1 = $tilt_phase1
+let changes = vector(4)
+let changes[0] = abs(gain_tilt_1 - {$coarse}.gain_tilt_1)
+let changes[1] = abs(gain_bow_1 - {$coarse}.gain_bow_1)
+let changes[2] = abs(gain_tilt_2 - {$coarse}.gain_tilt_2)
+let changes[3] = abs(gain_bow_2 - {$coarse}.gain_bow_2)
+let gain_resolution = vecmax(changes)
+print gain_tilt_1 gain_bow_1 gain_tilt_2 gain_bow_2
+print gain_tilt_1_phase0 gain_tilt_1_phase1 gain_resolution
+let state_1 = {$phase0}.state1 * 1e6
+let state_2 = {$phase0}.state2 * 1e6
+print state_1 norm1 state_2 norm2
+.endc
+.end
