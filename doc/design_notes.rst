@@ -96,3 +96,64 @@ past the CI budget. The bench now sweeps three points a chop phase and takes the
 through them, which brought a sample to under a minute. Per-phase nulls of up to 12 uA at
 ss_n40C_1v62 had fallen outside the first, narrower sweep, and the common-mode balance of some ff
 samples below 0.62 V, so both ranges were widened.
+
+Chop every eight clocks
+-----------------------
+With the chop swapping every eight clocks, each swap lost about 125 ns of the previous clock's
+integration while the cell sets settled at their new operating points. A loss that recurs every
+eighth clock modulates the first integrator's gain and folds shaped quantization noise into the band,
+and a 2,048-clock -6 dBFS run gave 38.3 dB. The chop now toggles at every clock edge from a single
+kit flip-flop, so the loss is nearly the same at every clock and acts as a fixed filter on the
+integrand. The same run then gave 48.9 dB at reltol 1e-4 (doc/results.rst).
+
+Comparator follower without loop gain at ss
+-------------------------------------------
+The new comparator_loop bench found no unity-gain crossing at ss_n40C_1v62. The lvt nfet follower had
+its body at vss while its source sits near 0.85 V, so the body effect raised its drop to 0.74 V, fb
+pinned at 1.56 V and the amplifier's gain collapsed. The follower now sits in its own p-well tied to
+sense (deep n-well), with the sense wire load raised to 12 fF for that well. That cut the margins at
+tt and ff to 53 and 51 degrees, so a 3 x 3 um MIM capacitor on fb was added, which gives 64 and 59
+degrees. Tying the pfet follower's well as well gave 44 degrees and was dropped.
+
+Bias-unit sources that do not scale with width
+----------------------------------------------
+Hand runs of the bias-unit sources against width showed that current per width changes at small
+widths: an nfet sink of w = 2.5 gives 5.59 uA, not 5, and a pfet limit source of w = 14 gives 5.91 uA,
+not 7. The clamps therefore sat at 5.9 and 4.7 uA, and a half-width limit source set against a
+full-width one gave a -0.2 uA clamp offset at ss. Both limit sources of a clamp are now built from one
+repeated unit.
+
+Clamp half copy
+---------------
+The leaner clamp forms the surplus ilim - u at half scale. A half copy of l = 4 moved by +8, +16 and
++3 % against the state copy at tt, ss and ff. A stacked pair of the state transistor's own size sits a
+constant 4 % low at every corner, which moves only the common mode.
+
+Follower sinks trimmed too far
+------------------------------
+A 3 uA sink on the squarer/divider's iy follower cut the follower off at iy = 0, because the divider
+feeds up to 4.2 uA into g1. The iy pin fell to 0.06 V and the largest output fell from 48 to 31 uA at
+tt, so that sink stays at 4.4 uA. A 4.4 uA loop-follower sink with 0.4 pF on n3 left the output 5.5 %
+off 100 ns after an iy step, against 1.4 % before, so that sink is 5.6 uA with 0.35 pF.
+
+Swap loss read from the capacitor voltages
+------------------------------------------
+The first chop_swap deck compared v1p - v1n with and without swaps. Its slope goes as 1/gm+ + 1/gm-,
+so it differs once the two runs' states part, and the loss drifted from 202 to -9 ns over identical
+clocks. The bench now reads D = u+ - u- through a state transistor on each capacitor and fits each
+clock's change of the difference between the two runs.
+
+Bench faults in the integrator benches
+--------------------------------------
+- Holding the probes with behavioural sources sent every operating point to source stepping (4 s a
+  point), so each hold is now set from the previous point's state.
+- ``reset`` drops the save list, which gave raw files of up to 520 MB. The save is repeated after it.
+- ``option klu`` hung for 13 minutes on the 81 us transient, so the deck keeps the default solver.
+- ``meas when`` failed on three-point sweeps, so the fine sweeps have five points.
+
+Convergence run at another tone
+-------------------------------
+The first reltol 1e-5 run for the clock-by-clock comparison was given a shorter record, which also
+changed the tone's frequency (it is set as cycles in the record), so its bitstream could not be
+compared with the 2,048-clock runs. The spectrum deck now takes the run's length as its own parameter
+(clocks), and the comparison run keeps the record and tone of the runs it checks.

@@ -5,100 +5,157 @@ Usage: python3 tools/write_input_stage.py circuits/input_stage.sp [name=value ..
 
 import sys
 
-sizes = dict(nw=1, nl=2, ndn=40, ncx=3, subw=2.0, nib=20, nk=3, nkf=1, aw=4.4, afw=5.1, fw=12, sw=0.42)
+sizes = dict(
+    nw=2, nl=4, ndn=40, ncx=3, ncf=1,
+    bw=2, bl=2, bs=2, nib=40, nret=4,
+    fw=24, fl=4, ffw=12, ffl=4,
+    aw=4.3, al=2, as_=4, na=8, afw=3.5, afl=2,
+    sw=0.42, pinw=2.0,
+)
 for arg in sys.argv[2:]:
-    k, v = arg.split("="); sizes[k] = float(v) if "." in v else int(v)
+    key, value = arg.split("=")
+    sizes[key] = float(value) if "." in value else int(value)
+s = sizes
+
 
 def geo(w, l):
     w = round(w, 3)
     area = round(0.29 * w, 4)
     perimeter = round(2 * (w + 0.29), 4)
     return f"w={w:g} l={l:g} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
-def nfet(name, d, g, s, w, l, note=""):
-    return (f"* {note}\n" if note else "") + f"X{name} {d} {g} {s} vss sky130_fd_pr__nfet_01v8 {geo(w, l)}"
-def pfet(name, d, g, s, w, l, note=""):
-    return (f"* {note}\n" if note else "") + f"X{name} {d} {g} {s} vdd sky130_fd_pr__pfet_01v8 {geo(w, l)}"
+
+
+def nfet(name, d, g, src, w, l, note=""):
+    return (f"* {note}\n" if note else "") + f"X{name} {d} {g} {src} vss sky130_fd_pr__nfet_01v8 {geo(w, l)}"
+
+
+def pfet(name, d, g, src, w, l, note=""):
+    return (f"* {note}\n" if note else "") + f"X{name} {d} {g} {src} vdd sky130_fd_pr__pfet_01v8 {geo(w, l)}"
+
+
 def tags(n):
     return [chr(ord('a') + i) for i in range(n)] if n <= 26 else [f"{i + 1:02d}" for i in range(n)]
-def group(prefix, n, make, note):
-    return ([f"* {note}"] if note else []) + [make(f"{prefix}{t}") for t in tags(n)]
+
 
 lines = []
 add = lines.append
-add("* input current splitter, written by tools/write_input_stage.py")
+wires = {}
+
+
+def source(prefix, out, count, w, l, series, note=""):
+    """Cascoded pfet source on pb and pc: count strings of series units, each with its own cascode."""
+    if note:
+        add(f"* {note}")
+    for t in tags(count):
+        node = "vdd"
+        for k in range(series):
+            tail = f"{prefix.lower()}{t}_{k + 1}"
+            add(pfet(f"{prefix}{t}_{k + 1}", tail, "pb", node, w, l))
+            wires[tail] = "1f"
+            node = tail
+        add(pfet(f"{prefix}{t}_c", out, "pc", node, w, 0.5))
+
+
+def copies(prefix, gate, out, count, note):
+    """nfet units of the path's diode with their own cascodes."""
+    tail = f"{prefix.lower()}_tail"
+    wires[tail] = "2f"
+    add(f"* {note}")
+    for t in tags(count):
+        add(nfet(f"{prefix}{t}", tail, gate, "vss", s['nw'], s['nl']))
+    for t in tags(count):
+        add(nfet(f"{prefix}{t}c", out, "nc", tail, s['nw'], 0.5))
+
+
+def tg(name, x, y, on, off):
+    return [nfet(name + "n", x, on, y, s['sw'], 0.15), pfet(name + "p", x, off, y, s['sw'], 0.15)]
+
+
+def pin_switch(name, x, y, on, off):
+    # The diode node reaches 0.85 V at ss_n40C_1v62 and +20 uA, where a regular nfet with its body at
+    # vss barely conducts and the pin would rise to 1.3 V. An lvt nfet still conducts there.
+    return [f"X{name}n {x} {on} {y} vss sky130_fd_pr__nfet_01v8_lvt {geo(s['pinw'], 0.15)}",
+            pfet(name + "p", x, off, y, s['pinw'], 0.15)]
+
+
+def flip(prefix, node, out, w, l, note):
+    tail = f"{prefix.lower()}_tail"
+    otail = f"{prefix.lower()}_out_tail"
+    wires.update({tail: "2f", otail: "2f", node: "3f"})
+    add(pfet(f"{prefix}1", tail, node, "vdd", w, l, note))
+    add(pfet(f"{prefix}2", node, "pc", tail, w, 0.5, "low-voltage cascode diode"))
+    add(pfet(f"{prefix}3", otail, node, "vdd", w, l, "1:1"))
+    add(pfet(f"{prefix}4", out, "pc", otail, w, 0.5))
+
+
+add("* two-path input current splitter, written by tools/write_input_stage.py")
 add(".subckt input_stage vdd vss iin chop xp xn fp fn nb nc pb pc")
 add("")
 add("* chop complement")
-add(pfet("MI1", "chopb", "chop", "vdd", 0.42, 0.15, "minimum size, drives four switch pairs"))
+add(pfet("MI1", "chopb", "chop", "vdd", 0.84, 0.15, "drives fourteen switch pairs"))
 add(nfet("MI2", "chopb", "chop", "vss", 0.42, 0.15))
+wires["chopb"] = "5f"
+
+# Path P is active while chop is low, path Q while it is high. The active path takes the sensor pin,
+# sends its source copy to xp and draws its sink copy from xn; the idle path does the opposite.
+for path, active, idle in (("p", "chopb", "chop"), ("q", "chop", "chopb")):
+    P = path.upper()
+    diode = f"d{path}"
+    wires[diode] = "10f"
+    add("")
+    add(f"* path {P}, which takes the pin while chop is {'low' if path == 'p' else 'high'}")
+    source(f"MB{P}", diode, s['nib'], s['bw'], s['bl'], s['bs'],
+           "I_B of 23.7 uA, strings of two units for four times the first build's area")
+    add("")
+    copies(f"MD{P}", diode, diode, s['ndn'], "diode, 40 units, so 3 units copy 0.075 and 1 unit 0.025")
+    add("")
+    copies(f"MX{P}", diode, f"flip{path}", s["ncx"], "x source copy, 3 of 40")
+    add("")
+    flip(f"MF{P}", f"flip{path}", f"srcout{path}", s['fw'], s['fl'],
+         "four times the first build's area, w/l=6 keeps the copy cascode saturated at ss")
+    wires[f"srcout{path}"] = "3f"
+    add("")
+    copies(f"MY{P}", diode, f"snk{path}", s['ncx'], "x sink copy, 3 of 40")
+    wires[f"snk{path}"] = "3f"
+    add("")
+    copies(f"MZ{P}", diode, "flipf", s['ncf'], "f source copy, 1 of 40")
+    copies(f"MW{P}", diode, "fn", s['ncf'], "f sink copy, 1 of 40")
+    add("")
+    add(f"* pin and x switches of path {P}")
+    lines.extend(pin_switch(f"MS{P}1", "iin", diode, active, idle))
+    lines.extend(tg(f"MS{P}2", f"srcout{path}", "xp", active, idle))
+    lines.extend(tg(f"MS{P}3", f"srcout{path}", "xn", idle, active))
+    lines.extend(tg(f"MS{P}4", f"snk{path}", "xn", active, idle))
+    lines.extend(tg(f"MS{P}5", f"snk{path}", "xp", idle, active))
+
 add("")
-add("* input bias, 20 sub-units")
-lines += group("MB1", sizes['nib'], lambda n: pfet(n, "bias_tail", "pb", "vdd", sizes['subw'], 2), "1.24 uA each, 24.8 uA in all clears the -20 uA full scale")
-lines += group("MB2", sizes['nib'], lambda n: pfet(n, "iin", "pc", "bias_tail", sizes['subw'], 0.5), "same width as the source, so the return copies match it")
+add("* common-mode sources a and b, a to xp and b to xn while chop is low")
+add("* Their mismatch weighs 1/0.15 at the input in each chop phase, so each has 32 units.")
+source("MAA", "srca", s['na'], s['aw'], s['al'], s['as_'], "4 uA in 8 strings of four")
+source("MAB", "srcb", s['na'], s['aw'], s['al'], s['as_'], "same as a")
+wires.update(srca="3f", srcb="3f")
+lines.extend(tg("MSA1", "srca", "xp", "chopb", "chop"))
+lines.extend(tg("MSA2", "srcb", "xn", "chopb", "chop"))
+lines.extend(tg("MSA3", "srcb", "xp", "chop", "chopb"))
+lines.extend(tg("MSA4", "srca", "xn", "chop", "chopb"))
+
 add("")
-add("* input diode, 40 units with their cascodes")
-lines += group("MD", sizes['ndn'], lambda n: nfet(n, "diode_tail", "iin", "vss", sizes['nw'], sizes['nl']), "0.6 uA a unit at zero input, 40 units so a copy of 3 is 0.075")
-lines += group("ME", sizes['ndn'], lambda n: nfet(n, "iin", "nc", "diode_tail", sizes['nw'], 0.5), "unit cascodes hold diode_tail where the copies sit")
+add("* f pair, unchopped")
+add("* fp gets both paths' f copies, 2 I_B + iin in all, through one flip, and fn gives them back")
+flip("MFF", "flipf", "fp", s['ffw'], s['ffl'], "carries 1.24 uA, half the x flips' w/l")
 add("")
-add("* x copies")
-lines += group("MC1", sizes['ncx'], lambda n: nfet(n, "copyp_tail", "iin", "vss", sizes['nw'], sizes['nl']), "3 of 40")
-lines += group("MC2", sizes['ncx'], lambda n: nfet(n, "flip", "nc", "copyp_tail", sizes['nw'], 0.5), "")
-lines += group("MC3", sizes['ncx'], lambda n: nfet(n, "copyn_tail", "iin", "vss", sizes['nw'], sizes['nl']), "3 of 40")
-lines += group("MC4", sizes['ncx'], lambda n: nfet(n, "xn", "nc", "copyn_tail", sizes['nw'], 0.5), "")
+source("MRF", "fn", s['nret'], s['bw'], s['bl'], s['bs'], "bias share return, 0.1 of I_B")
 add("")
-add("* f copies")
-add(nfet("MC5", "copyf_tail", "iin", "vss", sizes['nw'], sizes['nl'], "1 of 40"))
-add(nfet("MC6", "flipf", "nc", "copyf_tail", sizes['nw'], 0.5))
-add(nfet("MC7", "copyg_tail", "iin", "vss", sizes['nw'], sizes['nl'], "1 of 40"))
-add(nfet("MC8", "fn", "nc", "copyg_tail", sizes['nw'], 0.5))
-add("")
-add("* x flip")
-add(pfet("MF1", "flip_tail", "flip", "vdd", sizes['fw'], 2, "w=12 keeps 50 mV on the copy cascode at 3.3 uA at ss"))
-add(pfet("MF2", "flip", "pc", "flip_tail", sizes['fw'], 0.5, "low-voltage cascode diode"))
-add(pfet("MF3", "flipout_tail", "flip", "vdd", sizes['fw'], 2, "1:1"))
-add(pfet("MF4", "xp", "pc", "flipout_tail", sizes['fw'], 0.5))
-add("")
-add("* f flip")
-add(pfet("MF5", "flipf_tail", "flipf", "vdd", sizes['fw'], 2, "same as the x flip"))
-add(pfet("MF6", "flipf", "pc", "flipf_tail", sizes['fw'], 0.5))
-add(pfet("MF7", "flipfout_tail", "flipf", "vdd", sizes['fw'], 2, "1:1"))
-add(pfet("MF8", "fp", "pc", "flipfout_tail", sizes['fw'], 0.5))
-add("")
-add("* bias return")
-add("* xn gets back twice the bias share that the copies take, so the bias shares cancel in xp - xn")
-lines += group("MK1", sizes['nk'], lambda n: pfet(n, "return_tail", "pb", "vdd", sizes['subw'], 2), "3 of the 20 input sub-units, 0.15 of the bias")
-lines += group("MK2", sizes['nk'], lambda n: pfet(n, "xn", "pc", "return_tail", sizes['subw'], 0.5), "")
-add(pfet("MK3", "returnf_tail", "pb", "vdd", sizes['subw'], 2, "1 of 20, 0.05 of the bias"))
-add(pfet("MK4", "fn", "pc", "returnf_tail", sizes['subw'], 0.5))
-add("")
-add("* common-mode sources a and b")
-add("* each gives 4 uA less the 1.86 uA bias share that the flip adds to xp")
-add(pfet("MA1", "srca_tail", "pb", "vdd", sizes['aw'], 2, "4.4 um gives 2.14 uA on the unit's gate lines"))
-add(pfet("MA2", "srca", "pc", "srca_tail", sizes['aw'], 0.5))
-add(pfet("MA3", "srcb_tail", "pb", "vdd", sizes['aw'], 2, "same as a"))
-add(pfet("MA4", "srcb", "pc", "srcb_tail", sizes['aw'], 0.5))
-add("")
-add("* chop swap, a to xp and b to xn while chop is low")
-add("* minimum-size gates, in series with the cascodes so their resistance does not count")
-def tg(name, x, y, on, off):
-    return [nfet(name + "n", x, on, y, sizes['sw'], 0.15), pfet(name + "p", x, off, y, sizes['sw'], 0.15)]
-lines += tg("MS1", "srca", "xp", "chopb", "chop")
-lines += tg("MS2", "srcb", "xn", "chopb", "chop")
-lines += tg("MS3", "srcb", "xp", "chop", "chopb")
-lines += tg("MS4", "srca", "xn", "chop", "chopb")
-add("")
-add("* f common mode")
-add(pfet("MA5", "srcf_tail", "pb", "vdd", sizes['afw'], 2, "5.1 um gives 2.38 uA, 3 uA less the 0.62 uA bias share"))
-add(pfet("MA6", "fp", "pc", "srcf_tail", sizes['afw'], 0.5))
-add(pfet("MA7", "srcg_tail", "pb", "vdd", sizes['afw'], 2, "same"))
-add(pfet("MA8", "fn", "pc", "srcg_tail", sizes['afw'], 0.5))
+add(pfet("MCF1", "srcf_tail", "pb", "vdd", s['afw'], s['afl'], "1.76 uA, 3 uA less the bias share"))
+add(pfet("MCF2", "fp", "pc", "srcf_tail", s['afw'], 0.5))
+add(pfet("MCF3", "srcg_tail", "pb", "vdd", s['afw'], s['afl'], "same"))
+add(pfet("MCF4", "fn", "pc", "srcg_tail", s['afw'], 0.5))
+wires.update(srcf_tail="2f", srcg_tail="2f")
+
 add("")
 add("* wire loads")
-nets = ["chopb", "bias_tail", "diode_tail", "copyp_tail", "copyn_tail", "copyf_tail", "copyg_tail",
-        "flip_tail", "flip", "flipout_tail", "flipf_tail", "flipf", "flipfout_tail",
-        "return_tail", "returnf_tail", "srca_tail", "srca", "srcb_tail", "srcb", "srcf_tail", "srcg_tail"]
-big = {"bias_tail": "5f", "diode_tail": "5f", "chopb": "3f"}
-for net in nets:
-    add(f"Cw_{net} {net} vss {big.get(net, '2f')}")
+for net, load in wires.items():
+    add(f"Cw_{net} {net} vss {load}")
 add(".ends input_stage")
-open(sys.argv[1], "w").write("\n".join(lines) + "\n")
+text = "\n".join(line for line in lines)
+open(sys.argv[1], "w").write(text.replace("\n\n\n", "\n\n") + "\n")
