@@ -157,3 +157,10 @@ The first reltol 1e-5 run for the clock-by-clock comparison was given a shorter 
 changed the tone's frequency (it is set as cycles in the record), so its bitstream could not be
 compared with the 2,048-clock runs. The spectrum deck now takes the run's length as its own parameter
 (clocks), and the comparison run keeps the record and tone of the runs it checks.
+
+Whole-modulator benches past their time-out
+-------------------------------------------
+The first full sign-off run with the chop at every clock and the two-path splitter stopped all three
+dc_density runs at their 20-minute time-out. Hand runs had taken 9 to 11 minutes at tt, but the
+sign-off run shared the machine's cores with two long spectrum runs. The whole-modulator benches now
+have time-outs of 40 to 60 minutes, which bound a hung run and leave room for a loaded machine.

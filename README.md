@@ -6,7 +6,8 @@ and its 1-bit stream is meant for a sinc2 decimator by 64. The loop filter,
 H(s) = (1 + 1.5sT)/(sT)², works on currents in the square-root domain: each integrator is a
 pseudo-differential pair of translinear loops (squarer/divider and geometric-mean cells of
 nfet_01v8_lvt), so the signal is never turned into a voltage and back. The first integrator's cell
-sets are chopped against mismatch and flicker noise.
+sets and the input splitter's two paths are chopped at every clock edge against mismatch and flicker
+noise.
 
 ```
             +------------------------- dac (x1) <--------------+------------------+
@@ -14,7 +15,7 @@ sets are chopped against mismatch and flicker noise.
             v                     v                             |                  |
  iin --> input_stage --x+-,f+---> integrator 1 --u1+-> integrator 2 --u2+--> comparator --> dfxbp --> bs
             |                          ^ chop                                              ^
-            |                          +---- chop divider (kit flip-flops) <----------- clk (kit buffer)
+            |                          +---- chop toggle (kit flip-flop) <------------- clk (kit buffer)
  iref --> bias --> cascode gate lines nb nc pb pc to every block
 ```
 
@@ -52,6 +53,14 @@ The main job, the whole modulator converting +10 uA DC at typical and printing i
 
     make convert
 
+The whole modulator's spectrum on a -6 dBFS sine, 4,150 clocks at reltol 1e-4 (about four hours on
+one thread), or a shorter attempt of 2,048 clocks (about two hours):
+
+    make spectrum
+    make spectrum RECORD=2048 CYCLES=4
+
+Both install the Python packages they import, as `make test` does.
+
 The tests (the Python tests, then `signoff run` on each configuration in signoff/):
 
     make test
@@ -77,21 +86,40 @@ these currents:
 | Reference i0 | 3 uA | 2 uA |
 | Capacitor a half | 44 pF (4 × 74.5 × 74.5 um) | 29 pF (4 × 60 × 60 um) |
 | tau | 1.8 us | 1.44 us |
-| Clamp i_lim | 7 uA | 5.5 uA |
+| Clamp i_lim at tt (hand run) | 6.17 uA | 5.08 uA |
 | States at +10 uA DC over the three corners (schematic, signoff run, dc_density) | 3.1 to 5.9 uA | 2.4 to 4.6 uA |
 
 idac is ±20 uA, so the density is (1 + iin/20 uA)/2. The first integrator's dac pair steers 1.5 uA
-a side and the feed-forward pair 0.5 uA, which puts the loop filter's zero at 1.5 T. The first
-integrator's cell sets swap every 8 clocks (N = 8), driven by a ripple divider of kit flip-flops.
+a side and the feed-forward pair 0.5 uA, which puts the loop filter's zero at 1.5 T.
+
+The first integrator's cell sets swap at every clock edge (N = 1), driven by one kit flip-flop that
+toggles on the buffered clock. Until a set settles at its new operating point it keeps delivering the
+current of the half it has just left, so every swap loses about 130 ns of the previous clock's
+integrand. With a swap at every edge that loss is nearly the same at every clock and acts as a fixed
+filter on the integrand, where a swap every eighth clock modulated the integrator's gain and cost
+about 10 dB of SNDR (doc/results.rst).
+
+The input splitter has two identical paths, P and Q. Each is a cascoded nfet diode on its own pfet
+bias source (I_B = 23.7 uA, above the 20 uA full scale), with a source copy through its own pfet
+flip and a sink copy, both 3/40 of the diode. The chop switches the sensor pin into one path, whose
+source copy feeds x+ and whose sink copy draws from x-. The idle path, carrying I_B alone, feeds x-
+and draws from x+, so the bias shares cancel with no return source. At each swap the two paths trade
+roles, so a mismatch between them changes sign with the chop while the signal keeps its sign. The
+two 4 uA common-mode sources swap between x+ and x- with the chop, and the feed-forward pair f± takes
+fixed 1/40 copies of both paths and is never chopped.
+
+The clamps are built from one repeated limit unit and form the surplus at half scale. They sit at
+6.1 to 6.3 uA in the first integrator and 5.1 uA in the second over the three corners, far below the
+squarer/divider's largest output of 33 to 48 uA (hand runs).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | One block a file, SPICE subcircuits. Leaf cells are listed in signoff/kamber_loop.toml; integrator and modulator are parents that the decks include. input_stage.sp, whose unit devices are repeated lines, is written by tools/write_input_stage.py. |
-| benches/ | ngspice decks, one for each row of the specification that is built |
-| kamberloop/ | Python: raw-file reader, density and start-up measurements, and the command benches (supply, headroom, buffered-diode loop) |
+| benches/ | ngspice decks, one for each row of the specification that is built, the integrator block benches and the long spectrum deck |
+| kamberloop/ | Python: raw-file reader, density, start-up, SNDR and swap-loss measurements, the clock-by-clock tolerance comparison, and the command benches (dc conversion, supply, headroom, the buffered-diode and comparator loops) |
 | tools/ | The input stage's netlist writer |
-| signoff/ | The sign-off configuration, the locked limits (an exact copy) and the pending list |
-| doc/ | Design review table and design notes |
+| signoff/ | The sign-off configuration, the locked limits (an exact copy), the pending list, and in long/ the configuration of runs too long for CI |
+| doc/ | Design review table, design notes, and the results of the long runs (results.rst) |
 | tests/ | Tests of the Python measurements; tests/faults/ holds planted faults |
