@@ -96,8 +96,10 @@ add(pfet("MI1", "chopb", "chop", "vdd", 0.84, 0.15, "drives fourteen switch pair
 add(nfet("MI2", "chopb", "chop", "vss", 0.42, 0.15))
 wires["chopb"] = "5f"
 
-# Path P is active while chop is low, path Q while it is high. The active path takes the sensor pin,
-# sends its source copy to xp and draws its sink copy from xn; the idle path does the opposite.
+add("")
+add("* The active path sends its source copy to xp and draws its sink copy from xn. The idle path does")
+add("* the opposite, which cancels the bias share in xp - xn. The paths trade roles at every chop edge,")
+add("* so a mismatch between them changes sign and averages out.")
 for path, active, idle in (("p", "chopb", "chop"), ("q", "chop", "chopb")):
     P = path.upper()
     diode = f"d{path}"
@@ -142,11 +144,11 @@ lines.extend(tg("MSA4", "srca", "xn", "chop", "chopb"))
 add("")
 add("* f pair, unchopped")
 add("* fp gets both paths' f copies, 2 I_B + iin in all, through one flip, and fn gives them back")
-flip("MFF", "flipf", "fp", s['ffw'], s['ffl'], "carries 1.24 uA, half the x flips' w/l")
+flip("MFF", "flipf", "fp", s['ffw'], s['ffl'], "carries about 1.2 uA, half the x flips' w/l")
 add("")
 source("MRF", "fn", s['nret'], s['bw'], s['bl'], s['bs'], "bias share return, 0.1 of I_B")
 add("")
-add(pfet("MCF1", "srcf_tail", "pb", "vdd", s['afw'], s['afl'], "1.76 uA, 3 uA less the bias share"))
+add(pfet("MCF1", "srcf_tail", "pb", "vdd", s['afw'], s['afl'], "1.8 uA, 3 uA less the bias share of the f copies"))
 add(pfet("MCF2", "fp", "pc", "srcf_tail", s['afw'], 0.5))
 add(pfet("MCF3", "srcg_tail", "pb", "vdd", s['afw'], s['afl'], "same"))
 add(pfet("MCF4", "fn", "pc", "srcg_tail", s['afw'], 0.5))
@@ -157,5 +159,5 @@ add("* wire loads")
 for net, load in wires.items():
     add(f"Cw_{net} {net} vss {load}")
 add(".ends input_stage")
-text = "\n".join(line for line in lines)
+text = "\n".join(lines)
 open(sys.argv[1], "w").write(text.replace("\n\n\n", "\n\n") + "\n")
