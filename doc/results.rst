@@ -224,7 +224,8 @@ build's device sizes the loss is 17.0 / 10.3 ns (about -59 dBc), and with small 
 
 Supply
 ------
-Each block's own supply current at tt with zero input, from the supply bench:
+Each block's own supply current at tt with zero input, from the supply bench (hand runs for the first
+two columns, the signoff run for the last):
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +237,7 @@ Each block's own supply current at tt with zero input, from the supply bench:
    * - First integrator
      - 282.2
      - 259.4
-     - 254.8
+     - 259.7
    * - Second integrator
      - 227.0
      - 206.1
@@ -244,7 +245,7 @@ Each block's own supply current at tt with zero input, from the supply bench:
    * - Input splitter
      - 43.9
      - 43.9
-     - 70.7
+     - 71.0
    * - Comparator
      - 11.3
      - 11.5
@@ -260,7 +261,7 @@ Each block's own supply current at tt with zero input, from the supply bench:
    * - D1 stage
      - 3.1
      - 3.2
-     - 3.0
+     - 3.2
    * - Kit cells
      - 0.2
      - 0.2
@@ -268,4 +269,4 @@ Each block's own supply current at tt with zero input, from the supply bench:
    * - Modulator, uA
      - 579.7
      - 536.2
-     - 558.3
+     - 563.8

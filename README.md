@@ -23,24 +23,34 @@ noise.
 
 All figures below come from the schematic: transistor netlists with junction areas and
 estimated wire loads, simulated in ngspice with the kit's models. Each names the run that made it:
-"signoff run" is `signoff run signoff/kamber_loop.toml` on this commit's circuits, and "hand run" is a
+"signoff run" is `signoff run signoff/kamber_loop.toml` on these circuits, and "hand run" is a
 `signoff sim` of one bench, or a scratch bench, run outside CI.
 
 | Figure | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Limit | Run |
 |---|---|---|---|---|---|
-| Density at -15 / 0 / +10 uA DC, 200 clocks | 0.125 / 0.505 / 0.750 | | | error at most 0.03 | signoff run, dc_conversion |
-| Density at +10 uA DC, 200 clocks | 0.750 | 0.750 | 0.745 | 0.72 to 0.78 | signoff run, dc_density |
-| Geometric-mean error, 4 to 16 uA grid | 1.34 % | 2.19 % | 3.88 % | at most 5 % | signoff run, geometric_mean_sweep |
-| Comparator delay, 1 uA step | 10.7 ns | 12.0 ns | 10.5 ns | at most 50 ns | signoff run, comparator_step |
-| Squarer/divider phase margin, worst (Iy, Ix) pair | 62.5 deg | 63.7 deg | 62.6 deg | at least 45 deg | signoff run, squarer_divider_loop |
-| Buffered-diode phase margin | 60.3 deg | 65.0 deg | 60.5 deg | at least 45 deg (our own row) | signoff run, buffered_diode_loop |
-| Start-up from a supply ramp | 10.2 us | 11.6 us | 10.5 us | at most 100 us | signoff run, startup |
-| Offset, mean ± 3 sigma of 30 mismatch samples | -2.34 to +1.96 uA | -2.62 to +2.28 uA | -2.27 to +1.62 uA | ±400 nA | signoff run, dc_offset |
-| Modulator supply current, 1.8 V | 580 uA | | | at most 600 uA with the decimator | signoff run, supply (modulator_current) |
-| Least VDS - VDSAT at the dc_conversion points | -29 mV | -108 mV | | at least 50 mV | hand run, headroom |
+| Density at -15 / 0 / +10 uA DC, 200 clocks | 0.155 / 0.500 / 0.735 | | | error at most 0.03 | signoff run, dc_conversion |
+| Density at +10 uA DC, 200 clocks | 0.735 | | | 0.72 to 0.78 | hand run, dc_density (the signoff run timed out, see below) |
+| Geometric-mean error, 4 to 16 uA grid | 1.35 % | 2.20 % | 4.17 % | at most 5 % | signoff run, geometric_mean_sweep |
+| Comparator delay, 1 uA step | 18.9 ns | 22.5 ns | 16.3 ns | at most 50 ns | signoff run, comparator_step |
+| Squarer/divider phase margin, worst (Iy, Ix) pair | 61.2 deg | 62.5 deg | 61.5 deg | at least 45 deg | signoff run, squarer_divider_loop |
+| Buffered-diode phase margin | 59.3 deg | 63.6 deg | 60.9 deg | at least 45 deg | signoff run, buffered_diode_loop |
+| Comparator loop phase margin, worst sign | 64.0 deg | 103.2 deg | 59.0 deg | at least 45 deg | signoff run, comparator_loop |
+| Start-up from a supply ramp | 10.5 us | 11.4 us | 10.8 us | at most 100 us | signoff run, startup |
+| Offset, mean ± 3 sigma of 30 mismatch samples | -13 to +127 nA | -158 to +297 nA | +26 to +69 nA | ±400 nA (stretch ±200 nA) | signoff run, dc_offset |
+| First and second integrator DC gain | 23.1 / 22.7 dB | 24.8 / 23.2 dB | 22.0 / 20.8 dB | at least 40 dB (our own rows) | signoff run, integrator_gain |
+| Swap loss, its growth, sign difference | 136 ns, 1.15 ns/uA, 1.6 ns | 133 ns, 0.65 ns/uA, 2.3 ns | 181 ns, 1.06 ns/uA, 3.4 ns | growth 0.15 ns/uA, differences 1.5 ns (budget) | hand run, chop_swap |
+| First integrator gain bow over the -6 dBFS states | 0.012 % | 0.030 % | 0.54 % | 1.5 % (budget) | hand run, integrator_linearity |
+| Modulator supply current, 1.8 V | 564 uA | | | at most 600 uA with the decimator | signoff run, supply (modulator_current) |
+| SNDR, -6 dBFS at 1953 Hz, 2,048 clocks, reltol 1e-4 | 48.9 dB | | | 60 dB target on transistors | hand run, make spectrum RECORD=2048 CYCLES=4, one-diode splitter |
 
-The offset, supply and headroom figures miss their limits and stand in `signoff/pending` with the
-other open items: the model, the decimator and its flow, the layout and the datasheet are not built yet.
+The signoff run is `signoff run signoff/kamber_loop.toml` on the commit that added the two-path
+splitter. Its three dc_density runs stopped at the bench's former 20-minute time-out on a machine
+shared with two spectrum runs, and the time-out is now 60 minutes. The integrator gain rows, the
+supply (which waits for the decimator's share) and every figure that misses its budget stand in
+`signoff/pending` with the other open items: the model, the decimator and its flow, the layout and
+the datasheet are not built yet. The swap and linearity benches have no rows, so `signoff run` does
+not run them. doc/results.rst holds the long runs, the offset budget line by line and each block's
+supply current.
 
 ## Use
 
