@@ -29,7 +29,7 @@ estimated wire loads, simulated in ngspice with the kit's models. Each names the
 | Figure | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Limit | Run |
 |---|---|---|---|---|---|
 | Density at -15 / 0 / +10 uA DC, 200 clocks | 0.155 / 0.500 / 0.735 | | | error at most 0.03 | signoff run, dc_conversion |
-| Density at +10 uA DC, 200 clocks | 0.735 | | | 0.72 to 0.78 | hand run, dc_density (the signoff run timed out, see below) |
+| Density at +10 uA DC, 200 clocks | 0.735 | 0.745 | 0.730 | 0.72 to 0.78 | signoff run, dc_density |
 | Geometric-mean error, 4 to 16 uA grid | 1.35 % | 2.20 % | 4.17 % | at most 5 % | signoff run, geometric_mean_sweep |
 | Comparator delay, 1 uA step | 18.9 ns | 22.5 ns | 16.3 ns | at most 50 ns | signoff run, comparator_step |
 | Squarer/divider phase margin, worst (Iy, Ix) pair | 61.2 deg | 62.5 deg | 61.5 deg | at least 45 deg | signoff run, squarer_divider_loop |
@@ -43,9 +43,9 @@ estimated wire loads, simulated in ngspice with the kit's models. Each names the
 | Modulator supply current, 1.8 V | 564 uA | | | at most 600 uA with the decimator | signoff run, supply (modulator_current) |
 | SNDR, -6 dBFS at 1953 Hz, 2,048 clocks, reltol 1e-4 | 48.9 dB | | | 60 dB target on transistors | hand run, make spectrum RECORD=2048 CYCLES=4, one-diode splitter |
 
-The signoff run is `signoff run signoff/kamber_loop.toml` on the commit that added the two-path
-splitter. Its three dc_density runs stopped at the bench's former 20-minute time-out on a machine
-shared with two spectrum runs, and the time-out is now 60 minutes. The integrator gain rows, the
+A first signoff run stopped all three dc_density runs at the bench's former 20-minute time-out on a
+machine shared with two spectrum runs. The time-out is now 60 minutes, and the density row comes from
+the second run (SIGNOFF OPEN, 23 minutes on 8 cores for the whole of .ci/run). The integrator gain rows, the
 supply (which waits for the decimator's share) and every figure that misses its budget stand in
 `signoff/pending` with the other open items: the model, the decimator and its flow, the layout and
 the datasheet are not built yet. The swap and linearity benches have no rows, so `signoff run` does
