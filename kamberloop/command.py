@@ -26,6 +26,15 @@ def deck_from_template(template, deck, includes):
     return deck
 
 
+def template_head(template, deck, includes, bench):
+    """The deck written from the template as deck_from_template does, cut before its control block,
+    for a command bench that writes control blocks of its own."""
+    text = deck_from_template(template, deck, includes).read_text()
+    if ".control" not in text:
+        raise SystemExit(f"{bench}: {template} has no control block to replace")
+    return text[:text.index(".control")]
+
+
 def run_ngspice(deck, bench):
     """Run ngspice in the deck's folder, keep its log beside the deck, and return its standard output."""
     deck = Path(deck)

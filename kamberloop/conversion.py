@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import measure
-from .command import deck_from_template, run_ngspice, signoff_files
+from .command import run_ngspice, signoff_files, template_head
 
 TEMPLATE = Path("benches/dc_conversion.sp")
 CURRENTS = {"m15": "-15u", "0": "0", "p10": "10u"}
@@ -30,11 +30,7 @@ def control(label):
 
 def main():
     folder, header, netlist = signoff_files("dc_conversion")
-    base = deck_from_template(TEMPLATE, folder / "dc_conversion_base.sp", [header, netlist])
-    text = base.read_text()
-    if ".control" not in text:
-        raise SystemExit(f"dc_conversion: {TEMPLATE} has no control block to replace")
-    text = text[:text.index(".control")]
+    text = template_head(TEMPLATE, folder / "dc_conversion_base.sp", [header, netlist], "dc_conversion")
     decks = []
     for label, _ in measure.CONVERSION_RUNS:
         deck = folder / f"dc_{label}.sp"

@@ -11,7 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-from .command import deck_from_template, run_ngspice, signoff_files
+from .command import run_ngspice, signoff_files, template_head
 
 TEMPLATE = Path("benches/dc_conversion.sp")
 INPUTS = (("m15", "-15u"), ("0", "0"), ("p10", "10u"))
@@ -21,10 +21,11 @@ LEAST_CURRENT = 100e-9
 BY_DESIGN = re.compile(
     r"\.x\d+\.msky130"               # inside a kit standard cell
     r"|\.xt[ab]\d\.xm[np]\."          # integrator chop transmission gates
-    r"|\.xin\.xm(s\d|i\d)"            # input stage chop switches and inverter
+    r"|\.xin\.xm(s[a-z]?\d|i\d)"      # input stage chop and pin switches, chop inverter
     r"|\.xdac\d\.xm(p[45]|n[56])\."   # dac steering switches
     r"|\.xcmp\.xm(a|o|f)\d"           # comparator amplifier, output and feedback followers
 )
+PINS = re.compile(r"(?m)^\s*\d+\s*:\s*(m\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s")
 DEVICE = re.compile(r"(?m)^\s*\d+\s*:\s*(m\.\S+)\s")
 VALUE = re.compile(r"(?m)^@(m\.\S+)\[(vds|vdsat|id)\]\s*=\s*(\S+)")
 
@@ -39,6 +40,40 @@ def devices(listing):
     if not names:
         raise HeadroomError("the listing holds no transistor")
     return [name for name in names if not BY_DESIGN.search(name)]
+
+
+def strings(listing, names):
+    """Devices to judge, as (name, units from source to drain). Transistors in series with one gate,
+    whose joining node reaches no other transistor, act as one long device, so a string is judged on
+    its summed VDS against the VDSAT of its drain-end unit."""
+    pins = {name: (drain, gate, source) for name, drain, gate, source in PINS.findall(listing)}
+    missing = [name for name in names if name not in pins]
+    if missing:
+        raise HeadroomError(f"the listing gives no pins of {missing[0]}")
+    touches = {}
+    for drain, _, source in pins.values():
+        for node in (drain, source):
+            touches[node] = touches.get(node, 0) + 1
+    above = {}
+    for lower in names:
+        for upper in names:
+            if upper != lower and pins[upper][1] == pins[lower][1] and pins[upper][2] == pins[lower][0] \
+                    and touches[pins[lower][0]] == 2 and device_kind(upper) == device_kind(lower):
+                above[lower] = upper
+    below = set(above.values())
+    result = []
+    for name in names:
+        if name in below:
+            continue
+        units = [name]
+        while units[-1] in above:
+            units.append(above[units[-1]])
+        result.append((name, units))
+    return result
+
+
+def device_kind(name):
+    return name.rsplit(".", 1)[-1]
 
 
 def control(names):
@@ -63,14 +98,14 @@ def margins(output, names):
             except ValueError:
                 raise HeadroomError(f"unreadable {kind} of {name}: {number}") from None
         least = None
-        for name in names:
+        for name, units in names:
             try:
-                vds, vdsat, current = (values[(name, kind)] for kind in ("vds", "vdsat", "id"))
+                points = [[values[(unit, kind)] for kind in ("vds", "vdsat", "id")] for unit in units]
             except KeyError:
                 raise HeadroomError(f"no operating point of {name} at input {label}") from None
-            if abs(current) < LEAST_CURRENT:
+            if abs(points[-1][2]) < LEAST_CURRENT:
                 continue
-            margin = abs(vds) - abs(vdsat)
+            margin = sum(abs(vds) for vds, _, _ in points) - abs(points[-1][1])
             if least is None or margin < least[0]:
                 least = (margin, name)
         if least is None:
@@ -81,16 +116,14 @@ def margins(output, names):
 
 def main():
     folder, header, netlist = signoff_files("headroom")
-    base = deck_from_template(TEMPLATE, folder / "headroom_list.sp", [header, netlist])
-    text = base.read_text()
-    if ".control" not in text:
-        raise SystemExit(f"headroom: {TEMPLATE} has no control block to replace")
-    text = text[:text.index(".control")]
+    base = folder / "headroom_list.sp"
+    text = template_head(TEMPLATE, base, [header, netlist], "headroom")
     base.write_text(text + "\n.control\noption num_threads=1\nop\nlisting e\n.endc\n.end\n")
     try:
-        names = devices(run_ngspice(base, "headroom"))
+        listing = run_ngspice(base, "headroom")
+        names = strings(listing, devices(listing))
         deck = folder / "headroom_run.sp"
-        deck.write_text(text + "\n" + control(names))
+        deck.write_text(text + "\n" + control([unit for _, units in names for unit in units]))
         results = margins(run_ngspice(deck, "headroom"), names)
     except HeadroomError as error:
         raise SystemExit(f"headroom: {error}") from None

@@ -85,21 +85,26 @@ def follower(body):
     return matches[0]
 
 
-def open_cell(text):
-    """A copy of the cell named geometric_mean_open whose follower gate is the extra port fg1."""
-    body = cell_body(text)
-    name = follower(body)
-    ports = body[0].split()[2:]
-    lines = [f".subckt {OPEN_CELL} {' '.join(ports)} {OPEN_GATE}"]
+def opened_copy(body, name, ports, gated, gate):
+    """The cell's body as a subcircuit called name with the given ports, every device in gated having
+    its gate moved to the node gate."""
+    lines = [f".subckt {name} {' '.join(ports)}"]
     for line in body[1:]:
-        if line.split()[:1] == [name]:
+        if line.split()[:1] and line.split()[0] in gated:
             device, pins, rest = nodes(line)
-            pins[1] = OPEN_GATE
+            pins[1] = gate
             line = " ".join([device, *pins, *rest])
         if line.strip():
             lines.append(line)
-    lines.append(f".ends {OPEN_CELL}")
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def open_cell(text):
+    """A copy of the cell named geometric_mean_open whose follower gate is the extra port fg1."""
+    body = cell_body(text)
+    ports = body[0].split()[2:]
+    return opened_copy(body, OPEN_CELL, [*ports, OPEN_GATE], {follower(body)}, OPEN_GATE)
 
 
 def comparator_followers(body):
@@ -131,28 +136,18 @@ def open_comparator(text):
     ports = body[0].split()[2:]
     if gate in ports:
         raise OpenLoopError(f"the amplifier output {gate} is already a port of {COMPARATOR}")
-    lines = [f".subckt {COMPARATOR_OPEN} {' '.join(ports)} {gate} {COMPARATOR_GATE}"]
-    for line in body[1:]:
-        if line.split()[:1] and line.split()[0] in names:
-            device, pins, rest = nodes(line)
-            pins[1] = COMPARATOR_GATE
-            line = " ".join([device, *pins, *rest])
-        if line.strip():
-            lines.append(line)
-    lines.append(f".ends {COMPARATOR_OPEN}")
-    return "\n".join(lines) + "\n"
+    return opened_copy(body, COMPARATOR_OPEN, [*ports, gate, COMPARATOR_GATE], set(names), COMPARATOR_GATE)
 
 
-def write_deck(folder, header, netlist):
-    opened = folder / f"{OPEN_CELL}.sp"
-    opened.write_text(open_cell(Path(netlist).read_text()))
-    return deck_from_template(TEMPLATE, folder / "buffered_diode_loop_run.sp", [header, netlist, opened])
-
-
-def write_comparator_deck(folder, header, netlist):
-    opened = folder / f"{COMPARATOR_OPEN}.sp"
-    opened.write_text(open_comparator(Path(netlist).read_text()))
-    return deck_from_template(COMPARATOR_TEMPLATE, folder / "comparator_loop_run.sp", [header, netlist, opened])
+def write_deck(folder, header, netlist, comparator=False):
+    """The loop's deck from its template, with a copy of the cell opened at the follower gates."""
+    if comparator:
+        name, opener, template, deck = COMPARATOR_OPEN, open_comparator, COMPARATOR_TEMPLATE, "comparator_loop_run.sp"
+    else:
+        name, opener, template, deck = OPEN_CELL, open_cell, TEMPLATE, "buffered_diode_loop_run.sp"
+    opened = folder / f"{name}.sp"
+    opened.write_text(opener(Path(netlist).read_text()))
+    return deck_from_template(template, folder / deck, [header, netlist, opened])
 
 
 def read_figures(output, names=FIGURES, required=("phase_margin",)):
@@ -184,7 +179,7 @@ def main(argv=None):
     bench = "comparator_loop" if comparator else "openloop"
     folder, header, netlist = signoff_files(bench)
     try:
-        deck = (write_comparator_deck if comparator else write_deck)(folder, header, netlist)
+        deck = write_deck(folder, header, netlist, comparator)
     except OpenLoopError as error:
         raise SystemExit(f"{bench}: {error}") from None
     output = run_ngspice(deck, bench)

@@ -57,17 +57,6 @@ def test_phase_margin_is_read():
     assert figures["ugf_4u"] == pytest.approx(19.02)
 
 
-@pytest.mark.parametrize("output", [
-    "",
-    SAMPLE_OUTPUT.replace("phase_margin = 6.465000e+01", "phase_margin = 6.4#5e+01"),
-    SAMPLE_OUTPUT.replace("phase_margin = 6.465000e+01", "phase_margin = nan"),
-    SAMPLE_OUTPUT.replace("phase_margin = 6.465000e+01", "phase_margin ="),
-])
-def test_garbled_output_fails(output):
-    with pytest.raises(openloop.OpenLoopError):
-        openloop.read_figures(output)
-
-
 COMPARATOR = """* comparator
 .subckt comparator vdd vss inp inn out nb nc pb pc
 XMB1 sense gate inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -123,12 +112,19 @@ def test_comparator_margin_is_the_worse_follower(pos, neg):
     assert figures["ugf_pos"] == pytest.approx(53.04)
 
 
-@pytest.mark.parametrize("output", [
-    "",
-    COMPARATOR_OUTPUT.replace("phase_margin_neg = 7.431000e+01\n", ""),
-    COMPARATOR_OUTPUT.replace("phase_margin_pos = 6.408000e+01", "phase_margin_pos = nan"),
-    COMPARATOR_OUTPUT.replace("phase_margin_neg = 7.431000e+01", "phase_margin_neg = 7.4x1e+01"),
-])
-def test_comparator_missing_or_garbled_margin_fails(output):
+GARBLED = [
+    ("", openloop.FIGURES, ("phase_margin",)),
+    (SAMPLE_OUTPUT.replace("phase_margin = 6.465000e+01", "phase_margin = 6.4#5e+01"), openloop.FIGURES, ("phase_margin",)),
+    (SAMPLE_OUTPUT.replace("phase_margin = 6.465000e+01", "phase_margin = nan"), openloop.FIGURES, ("phase_margin",)),
+    (SAMPLE_OUTPUT.replace("phase_margin = 6.465000e+01", "phase_margin ="), openloop.FIGURES, ("phase_margin",)),
+    ("", openloop.COMPARATOR_FIGURES, openloop.COMPARATOR_CASES),
+    (COMPARATOR_OUTPUT.replace("phase_margin_neg = 7.431000e+01\n", ""), openloop.COMPARATOR_FIGURES, openloop.COMPARATOR_CASES),
+    (COMPARATOR_OUTPUT.replace("phase_margin_pos = 6.408000e+01", "phase_margin_pos = nan"), openloop.COMPARATOR_FIGURES, openloop.COMPARATOR_CASES),
+    (COMPARATOR_OUTPUT.replace("phase_margin_neg = 7.431000e+01", "phase_margin_neg = 7.4x1e+01"), openloop.COMPARATOR_FIGURES, openloop.COMPARATOR_CASES),
+]
+
+
+@pytest.mark.parametrize("output, names, required", GARBLED)
+def test_missing_or_garbled_margin_fails(output, names, required):
     with pytest.raises(openloop.OpenLoopError):
-        openloop.read_figures(output, openloop.COMPARATOR_FIGURES, openloop.COMPARATOR_CASES)
+        openloop.read_figures(output, names, required)
