@@ -164,3 +164,13 @@ The first full sign-off run with the chop at every clock and the two-path splitt
 dc_density runs at their 20-minute time-out. Hand runs had taken 9 to 11 minutes at tt, but the
 sign-off run shared the machine's cores with two long spectrum runs. The whole-modulator benches now
 have time-outs of 40 to 60 minutes, which bound a hung run and leave room for a loaded machine.
+
+Headroom read on series units and switches
+------------------------------------------
+The headroom bench judged every transistor against its own VDSAT. The common-mode sources are strings
+of four pfet units with one gate, and the discharge copy is a stacked pair, so their lower units sit in
+triode by design and the bench read -244 mV at tt. The two-path splitter's pin and chop switches had
+also been renamed, which let them through the bench's list of switches. Units in series with one gate,
+whose joining node reaches no other transistor, are now judged as one device on their summed VDS, and
+the switch pattern takes the new names. What is left at ss_n40C_1v62 is real: the cascode of a
+common-mode source at +10 uA and the squarer/divider's drain follower at 0 uA.
