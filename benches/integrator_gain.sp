@@ -210,7 +210,9 @@ let changes[1] = abs(dc_gain_2 - {$coarse}.dc_gain_2)
 let dc_gain_resolution = vecmax(changes)
 let balance_state_1 = $u1 * 1e6
 let balance_state_2 = $u2 * 1e6
-print dc_gain_1 dc_gain_2 leak_1 leak_2 dc_gain_1_phase0 dc_gain_1_phase1
+* The leaks print first and signed, because db() of a gain that has changed sign voids the run.
+print leak_1 leak_2
+print dc_gain_1 dc_gain_2 dc_gain_1_phase0 dc_gain_1_phase1
 print balance_state_1 balance_state_2 dc_gain_resolution
 .endc
 .end

@@ -69,21 +69,21 @@ XMy2 dy dy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 XMy3 iy dy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * other state copy to the discharge cell, clamped to min(u, ilim)
-* The copy takes what it can from one limit source and a diode takes the rest, which a mirror then
-* removes from a second limit source. The output is ilim - max(0, ilim - u). We form the surplus at
-* half scale and mirror it back doubled, which saves half a limit source. Both limit sources are built
-* from one unit, because a pfet's current per width rises at small widths.
-XMl1 lim1 pb vdd vdd sky130_fd_pr__pfet_01v8 w={ilw/2} l=2 ad={0.145*ilw} as={0.145*ilw} pd={ilw+0.58} ps={ilw+0.58} $ ilim/2, ilim = ilw/2 uA nominal
-XMl2 dd pc lim1 vdd sky130_fd_pr__pfet_01v8 w={ilw/2} l=0.5 ad={0.145*ilw} as={0.145*ilw} pd={ilw+0.58} ps={ilw+0.58}
-XMd1a dd gd dm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair of state transistors, u/2
-XMd1b dm gd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 % below a single copy at every corner, where an l=4 copy moved by 3 to 16 %
-XMd2 dd dd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds dd near 0.7 V, copy saturated
-XMl3a lim2a pb vdd vdd sky130_fd_pr__pfet_01v8 w={ilw/2} l=2 ad={0.145*ilw} as={0.145*ilw} pd={ilw+0.58} ps={ilw+0.58} $ two units of XMl1
-XMl4a id pc lim2a vdd sky130_fd_pr__pfet_01v8 w={ilw/2} l=0.5 ad={0.145*ilw} as={0.145*ilw} pd={ilw+0.58} ps={ilw+0.58}
-XMl3b lim2b pb vdd vdd sky130_fd_pr__pfet_01v8 w={ilw/2} l=2 ad={0.145*ilw} as={0.145*ilw} pd={ilw+0.58} ps={ilw+0.58}
-XMl4b id pc lim2b vdd sky130_fd_pr__pfet_01v8 w={ilw/2} l=0.5 ad={0.145*ilw} as={0.145*ilw} pd={ilw+0.58} ps={ilw+0.58}
-XMd3a id dd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice XMd2
-XMd3b id dd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The copy mirrors through pfets whose sources are fed by identical pb limit sources. Below ilim both
+* limit sources sit in triode at the same current, so the degenerated mirror stays matched and the
+* copy reads the state like the iy copy does. Above ilim the input's source saturates and the output's
+* source holds the same current. The earlier clamp took a stacked half copy and subtracted its surplus
+* from a second limit source. The stack's shape and the surplus mirror, whose drain sat on the GM input
+* at 0.25 V at ff, bent the copy by up to 4 % across the states. This one also draws only the copy.
+* It clamps near 12 uA (ilw = 14) and 9.5 uA (ilw = 11), still a third of the divider's largest output.
+XMc1 dc gd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ state transistor
+XMc2 dc dc sc vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMy2
+XMc3a sc pb vdd vdd sky130_fd_pr__pfet_01v8 w={ilw} l=2 ad={0.29*ilw} as={0.29*ilw} pd={2*ilw+0.58} ps={2*ilw+0.58} $ ilim/2, ilim = ilw uA nominal
+XMc3b sc pb vdd vdd sky130_fd_pr__pfet_01v8 w={ilw} l=2 ad={0.29*ilw} as={0.29*ilw} pd={2*ilw+0.58} ps={2*ilw+0.58}
+XMc4 oc dc so vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMc2
+XMc4c id pc oc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt leaves XMc4 0.5 V at ss
+XMc5a so pb vdd vdd sky130_fd_pr__pfet_01v8 w={ilw} l=2 ad={0.29*ilw} as={0.29*ilw} pd={2*ilw+0.58} ps={2*ilw+0.58} $ matches XMc3a
+XMc5b so pb vdd vdd sky130_fd_pr__pfet_01v8 w={ilw} l=2 ad={0.29*ilw} as={0.29*ilw} pd={2*ilw+0.58} ps={2*ilw+0.58} $ matches XMc3a
 
 * cells
 Xsd vdd vss ix iy sdo fb fb nb nc pb pc squarer_divider
@@ -91,8 +91,12 @@ Xgc vdd vss i0c sdo out nb nc pb pc geometric_mean
 Xgd vdd vss i0d id dis nb nc pb pc geometric_mean
 
 * discharge mirror
-XMm1 dis dis vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vov near 0.2 V at 4 uA
-XMm2 out dis vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ saturated down to a 0.25 V state node
+* Both sides are cascoded at nc, so the output does not follow the state node, which moves by 0.1 V
+* across the states. Uncascoded, this mirror alone held the DC gain near 38 dB.
+XMm1 m1 dis vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit density at 4 uA
+XMm1c dis nc m1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds m1 at the bias master's 0.2 V
+XMm2 m2 dis vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMm1
+XMm2c out nc m2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ saturated down to a 0.4 V state node
 
 Cw_r1 r1 vss 2f
 Cw_r2 r2 vss 2f
@@ -100,13 +104,14 @@ Cw_i0c i0c vss 3f
 Cw_i0d i0d vss 3f
 Cw_dy dy vss 3f
 Cw_iy iy vss 3f
-Cw_lim1 lim1 vss 2f
-Cw_lim2a lim2a vss 2f
-Cw_lim2b lim2b vss 2f
-Cw_dm dm vss 1f
-Cw_dd dd vss 3f
+Cw_dc dc vss 3f
+Cw_sc sc vss 2f
+Cw_so so vss 2f
+Cw_oc oc vss 1f
 Cw_id id vss 3f
 Cw_sdo sdo vss 3f
 Cw_fb fb vss 2f
 Cw_dis dis vss 3f
+Cw_m1 m1 vss 1f
+Cw_m2 m2 vss 1f
 .ends cellset

@@ -20,13 +20,14 @@ XD3d n3 n3 d3 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 
 XC2 p2 n3 d2 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate on n3, d2 follows d3
 
 * averaging divider
-* The midpoint sits at 0.5225 g1 + 0.4775 fbin instead of halfway. Leaning it toward g1 cancels most of
-* the square-law deviation at both ends of the output range (moderate inversion at 0.5 uA, mobility
-* loss at 32 uA), which otherwise gives +44% and -16% at the corners of the 2 to 8 uA grid.
-XRa g1 mid vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 95.5 kohm
-XRb fbin mid vss sky130_fd_pr__res_high_po w=0.35 l=104.1 $ 104.5 kohm, 2.4 uA at the widest gate spread
-XCa mid g1 sky130_fd_pr__cap_mim_m3_1 w=32.58 l=32.58 $ 2.14 pF, the same 0.5225 share as XRb
-XCb mid fbin sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.1 $ 1.95 pF, the pair is 100 times the 41 fF on mid
+* The midpoint sits at 0.5084 g1 + 0.4916 fbin. The lean is set for the integrators' own states (iy
+* from 0.6 to 1.5 times ix), where it cancels the drain-induced shift of the core devices and leaves
+* the output flat against iy. The earlier lean of 0.5225 flattened the corners of the 2 to 8 uA grid
+* instead and tilted the output by 8 % across those states, the largest part of the integrators' leak.
+XRa g1 mid vss sky130_fd_pr__res_high_po w=0.35 l=97.85 $ 98.3 kohm
+XRb fbin mid vss sky130_fd_pr__res_high_po w=0.35 l=101.24 $ 101.7 kohm, 2.4 uA at the widest gate spread
+XCa mid g1 sky130_fd_pr__cap_mim_m3_1 w=32.12 l=32.12 $ 2.08 pF, the same 0.5084 share as XRb
+XCb mid fbin sky130_fd_pr__cap_mim_m3_1 w=31.58 l=31.58 $ 2.02 pF, the pair is 100 times the 41 fF on mid
 
 * buffered diode for iy
 XF1 vdd iy g1 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, Vgs within 0.2 V of 0 V
@@ -58,14 +59,22 @@ XPS1c sum pc ps1 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 p
 XPS2 ps2 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ matches XPS1
 XPS2c n3 pc ps2 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ matches XPS1c
 
+* cascode gate for the output mirror
+* The mains run in weak inversion with a VSG of only 0.36 V at ff. On the shared pc line the input
+* cascode starved, XP1 sat at VSD = VSG while XP2 and XP3 sat near 0.8 V, and at ff the output tilted
+* by another 1 % across the integrators' states. A local lvt diode at three times XP1's current
+* density keeps every main at 0.16 V or more over those outputs. At ff the input cascode keeps only
+* 40 mV at the smallest of them, and that residue is part of what the lean is trimmed against.
+XPK pk pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSK pk nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 uA
+
 * output mirror on M2's drain
-* L = 2 because the input cascode runs out of VDS at ff, and the shorter main then mirrored 7% high.
 XP1 pp1 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=2 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ VDSAT 0.18 V at 30 uA at ss
-XP1c p2 pc pp1 vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ twice the main's width, for the main's VDS
+XP1c p2 pk pp1 vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ lvt, so its source clears p2
 XP2 pp2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=2 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ iout into n3
-XP2c n3 pc pp2 vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ matches XP1c
+XP2c n3 pk pp2 vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ matches XP1c
 XP3 pp3 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=2 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ iout out of the cell
-XP3c out pc pp3 vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ matches XP1c
+XP3c out pk pp3 vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ matches XP1c
 
 * wire loads, with the MIM bottom plates on g1 and fbin
 Cw_g1 g1 vss 20f
@@ -88,4 +97,5 @@ Cw_ps2 ps2 vss 1f
 Cw_pp1 pp1 vss 1f
 Cw_pp2 pp2 vss 1f
 Cw_pp3 pp3 vss 1f
+Cw_pk pk vss 2f
 .ends squarer_divider
