@@ -65,15 +65,15 @@ option num_threads=1
 save v(v1p) v(v1n) i(vu1p) i(vu1n) v(chop) v(bit) i(vsen)
 
 * A swap's loss is a tenth of a millivolt on a 0.73 V node, below the default tolerance's error.
-* At reltol 1e-4 the figures moved by at most 0.05 ns, and a 5 ns step limit matched 10 ns.
-option reltol=1e-5 abstol=1e-14 vntol=1e-8
+* Against reltol 1e-5 the figures at 1e-4 moved by at most 0.05 ns, and a 5 ns step limit matched 10 ns.
+option reltol=1e-4 abstol=1e-14 vntol=1e-8
 tran 1n 81u 0 10n
 write swap.raw
 
 * reset drops the save list and the options
 alterparam chopamp=0
 reset
-option reltol=1e-5 abstol=1e-14 vntol=1e-8
+option reltol=1e-4 abstol=1e-14 vntol=1e-8
 save v(v1p) v(v1n) i(vu1p) i(vu1n) v(chop) v(bit) i(vsen)
 tran 1n 81u 0 10n
 write held.raw

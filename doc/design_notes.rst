@@ -174,3 +174,40 @@ also been renamed, which let them through the bench's list of switches. Units in
 whose joining node reaches no other transistor, are now judged as one device on their summed VDS, and
 the switch pattern takes the new names. What is left at ss_n40C_1v62 is real: the cascode of a
 common-mode source at +10 uA and the squarer/divider's drain follower at 0 uA.
+
+Integrator leak from the divider's lean
+---------------------------------------
+Both integrators held only 21 to 25 dB of DC gain. The leak was linear and odd in the state and the
+same in both chop phases, so it came from a static error of the cells against the state. The largest
+part was the squarer/divider's averaging-divider lean of 0.5225, which had been set to flatten the
+corners of the 2 to 8 uA grid and instead tilted the output by about 8 % across the states the
+integrators use (iy from 0.6 to 1.5 times ix). The lean is now 0.5084, set on those states.
+
+Clamp and discharge mirror bending the state copy
+-------------------------------------------------
+With the lean mended, the clamp's surplus mirror still bent the discharge copy by up to 4 % across
+the states, because its drain sat on the geometric-mean cell's input at 0.25 V at ff, and the
+uncascoded discharge mirror followed the state node and alone held the gain near 38 dB. The clamp is
+now a pfet mirror whose two sources are fed by matched limit sources, which sit in triode together
+below the limit, and the discharge mirror is cascoded at nc.
+
+Starved output cascode in the squarer/divider
+---------------------------------------------
+At ff the output mirror's input cascode on the shared pc line ran out of VDS, so XP1 sat at VSD = VSG
+while XP2 and XP3 sat near 0.8 V, which tilted the output by another 1 % across the states. The
+cascodes are now lvt devices on a local gate line (pk) from a small diode.
+
+Gain bench voided by a leak of the wrong sign
+---------------------------------------------
+One trial turned a leak negative, and ``db()`` of the negative gain voided the integrator_gain run
+without a figure. The bench now prints the signed leaks first.
+
+Splitter swap charge
+--------------------
+The first two-path splitter lost 62.5 ns of input at each swap after -15 uA and 37.7 ns after
++15 uA, because the path taking the pin had to charge its diode node by the step of VGS(I_B + iin)
+from the input, and its own source flip moved with it. The swap is now timed. For about 5 ns after
+each chop edge the pin rests on the sensor's capacitance and the two diode lines are shorted, so the
+path going idle drops its gate charge into both lines at once and moves x+ and x- alike. One shared
+flip, fed by both paths' copies, gives the x halves, so its gate does not move at the swaps. The loss
+fell to 1.3 to 3.3 ns, with a growth of -0.038 ns/uA (splitter_swap, tt).

@@ -177,13 +177,16 @@ with its failing case, its severity, the fix and the bench or run that covers it
        absorbs as a square wave that pushes one phase past full scale above +17.6 uA.
      - serious
      - The path copies and flips are sized for about 1 uA a phase at 3 sigma.
-     - dc_offset prints offset_chop0 and offset_chop1
+     - dc_offset prints offset_chop0 and offset_chop1 for the whole first integrator, and
+       splitter_offset the splitter's own phase offset (splitter_phase_offset, a row of our own at
+       ±1 uA, 30 samples, every corner)
    * - D4
      - At each swap the idle path's diode node moves by the step of VGS(I_B + iin), the same sign in both
        directions, which is a gain error and a second harmonic of -71 dBc at N = 1.
      - moderate
-     - Inside the 60 dB row at N = 1; the splitter's swap at ±15 uA goes into the model's block runs.
-     - not run yet; listed with the model in signoff/pending
+     - The swap is timed so that the path going idle drops its gate charge into both diode lines at
+       once, and one shared flip whose gate does not move at the swaps gives the x halves.
+     - splitter_swap (splitter_swap_hd2, a row of our own at -71 dBc, every corner)
    * - E1
      - The first sub-targets (2 % tilt, 2 ns between swap directions, 4 nA noise) summed to 57.7 to 59.9 dB
        at tt before corners.

@@ -50,6 +50,18 @@ not told apart.
      - 1e-3
      - 53.6 dB
      - 44 min
+   * - 2
+     - N = 1, integrators with the mended leak, two-path splitter with the timed swap (commit 19bdd63)
+     - 2,048
+     - 1e-4
+     - not finished
+     -
+   * - 3
+     - the same circuit, the full record
+     - 4,096
+     - 1e-4
+     - not finished
+     -
 
 The first-build rows are the runs behind the design review's findings C7 and C9. Attempt 1 misses the
 60 dB target and is the best transistor figure so far. Attempt 1 gained
@@ -90,9 +102,9 @@ At 1e-4 the first state is within 0.03 mV of the 1e-5 run over 300 clocks, well 
 a 1.5 ns swap difference makes, so 1e-4 is the tolerance of every spectrum run. The 1e-5 run took
 6.4 s a clock, 1e-4 2.9 s and 1e-3 1.25 s on one thread.
 
-Attempts 2 and 3 were started on the trimmed cells with an intermediate version of the two-path
-splitter, one with the chop at every clock and one with the chop held, and had not finished when
-these results were written. They are not counted.
+Three runs started on the trimmed cells with earlier versions of the two-path splitter, two with the
+chop at every clock and one with it held, were cut off unfinished, two by the end of a working session
+and one when the machine was shut down. They gave no figure and are not counted.
 
 Offset
 ------
@@ -100,8 +112,8 @@ The offset row judges the mean of 30 mismatch samples plus and minus three stand
 dc_offset holds the first integrator's capacitors at their common-mode balance and finds the input
 that nulls the differential capacitor current, from static operating points in the four states of
 chop and bit and a short transient with the chop toggling at every clock edge and the bit at every
-second one. Figures are from hand runs of dc_offset (``signoff sim ... dc_offset --samples 30``) on
-the two-path splitter and the trimmed cells.
+second one. Figures are from dc_offset with 30 samples in the signoff run of commit 19bdd63, the
+integrators with the mended leak and the splitter with the timed swap.
 
 .. list-table::
    :header-rows: 1
@@ -111,19 +123,19 @@ the two-path splitter and the trimmed cells.
      - Mean ± 3 sigma
      - Each chop phase, 3 sigma
    * - tt_027C_1v80
-     - 57 nA, 23.4 nA
-     - -13 to +127 nA
-     - 20.4 uA
+     - 65.8 nA, 18.9 nA
+     - +9 to +123 nA
+     - 18.9 uA
    * - ss_n40C_1v62
-     - 69 nA, 75.8 nA
-     - -158 to +297 nA
-     - 23.7 uA
+     - 70.8 nA, 38.6 nA
+     - -45 to +187 nA
+     - 21.9 uA
    * - ff_085C_1v98
-     - 48 nA, 7.1 nA
-     - +26 to +69 nA
-     - 19.1 uA
+     - 54.1 nA, 5.5 nA
+     - +38 to +71 nA
+     - 17.6 uA
 
-The row's ±400 nA is met at every corner and the ±200 nA stretch is missed at ss. The budget's lines,
+The row's ±400 nA and its ±200 nA stretch are met at every corner. The budget's lines,
 with what was measured for each (no mismatch unless a spread is given):
 
 .. list-table::
@@ -137,18 +149,19 @@ with what was measured for each (no mismatch unless a spread is given):
      - +6.80 and -6.88 fC into 0.72 V, 0.08 fC apart, under 1 nA (hand run at tt, reltol 1e-4)
    * - Swap injection and settling
      - 40 nA
-     - -5.5 / -12.3 / -15.0 nA at tt / ss / ff (the transient part of dc_offset)
+     - -7.8 / -6.9 / -10.2 nA at tt / ss / ff (the transient part of dc_offset, hand runs with no mismatch)
    * - Sensor leak on the bench's 10 MOhm
      - 70 nA
-     - 64.0 / 69.7 / 59.1 nA of static offset at tt / ss / ff, the pin sitting at 0.59 to 0.84 V
+     - 69.6 / 75.1 / 64.8 nA of static offset at tt / ss / ff (the same hand runs), the pin's voltage over 10 MOhm
    * - Residue of the swapped splitter and first integrator, 3 sigma
      - 150 nA
-     - 70 / 227 / 21 nA at tt / ss / ff
+     - 57 / 116 / 17 nA at tt / ss / ff
    * - The splitter alone, each phase, 3 sigma
      - about 1 uA
-     - 1.22 uA, cancelling to 1.0 nA over both phases (28 samples, scratch decks at tt)
+     - 1.87 / 2.13 / 1.72 uA at tt / ss / ff (splitter_offset, 30 samples)
 
-Each phase on its own is offset by 19 to 24 uA at 3 sigma, almost all of it from the first
+The sensor leak at ss is 5 nA over its line, inside the row's margin. Each phase on its own is offset
+by 18 to 22 uA at 3 sigma, almost all of it from the first
 integrator's two cell sets, which the loop absorbs as a square wave at half the clock rate. The -260 nA
 that the first build's transient read with no mismatch came from the bench, not the circuit. Every chop
 edge of the old pattern followed a clock with the bit at 1, so every swap lost its 130 ns of the same
@@ -157,8 +170,7 @@ averaged 61.5 nA. The new pattern gives every chop edge each bit state equally.
 
 Swap and integrator benches
 ---------------------------
-Hand runs of the integrator block benches (``signoff sim ... BENCH --corner C``) on the trimmed cells
-and the two-path splitter, schematic:
+The integrator block benches in the signoff run of commit 19bdd63 (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -167,65 +179,126 @@ and the two-path splitter, schematic:
      - tt
      - ss
      - ff
-     - Budget
+     - Limit
    * - swap_loss (ns of the previous integrand)
-     - 136.4
-     - 132.8
-     - 181.0
+     - 137.8
+     - 134.0
+     - 156.4
      -
    * - swap_loss_slope (ns/uA)
-     - 1.151
-     - 0.652
-     - 1.061
+     - 0.736
+     - 0.771
+     - 1.021
      - 0.15
    * - swap_loss_direction (ns)
-     - -0.09
-     - -0.68
-     - -0.61
+     - 0.17
+     - -0.20
+     - 0.08
      - 1.5
    * - swap_loss_sign (ns)
-     - -1.59
-     - -2.27
-     - -3.41
+     - -2.36
+     - -2.72
+     - -2.48
      - 1.5
-   * - swap_charge_gain, the splitter's swap charge (%)
-     - -4.34
-     - -3.82
-     - -4.88
-     -
    * - gain_bow_1 / gain_bow_2 (%)
-     - 0.012 / 0.070
-     - 0.030 / 0.277
-     - 0.536 / 0.314
+     - 0.098 / 0.050
+     - 0.483 / 0.130
+     - 0.343 / 0.272
      - 1.5 for the first
    * - dc_gain_1 / dc_gain_2 (dB)
-     - 23.1 / 22.7
-     - 24.8 / 23.2
-     - 22.0 / 20.8
-     - 40 (rows of our own)
+     - 43.7 / 45.2
+     - 49.1 / 48.9
+     - 45.6 / 54.8
+     - 40
 
-The tilt reads zero at every corner because the two halves are mirror images with no mismatch, so
-only the bow carries information until the bench runs with mismatch samples. chop_swap was run at
-reltol 1e-4 and 1e-5 on the same netlist and its figures moved by at most 0.04 ns. Both integrators
-leak: the DC gain of 21 to 25 dB is set by an error that is linear and odd in the state and the same
-in both chop phases, and the squarer/divider's state-dependent error is the suspect.
+The integrators' DC gain was mended in three steps, each read with integrator_gain at tt:
 
-The splitter's swap charge is a loss of 62.5 ns of input after -15 uA and 37.7 ns after +15 uA (scratch
-runs at tt), which follows the diode node's step of VGS(I_B + iin) - VGS(I_B) charged from the pin.
-It is a gain error of about 4 % and a second harmonic estimated near -48 dBc at -6 dBFS. At -15 uA DC
-it moves the density to 0.155 against 0.125, which leaves dc_conversion exactly at its 0.03 limit.
+.. list-table::
+   :header-rows: 1
 
-Ranked by analysis rather than by single SNDR figures, the leak is the largest known error in the
-loop now. The ideal loop keeps 68 dB down to 34 dB of DC gain an integrator and falls to about 52 dB
-at 20 dB, which is where both integrators sit. The swap-loss growth (about -55 dBc of third harmonic
-at 1.15 ns/uA, scaled from the review's 0.68 ns/uA case) and the splitter's second harmonic come next.
-None of these has been mended yet. With the first
-build's device sizes the loss is 17.0 / 10.3 ns (about -59 dBc), and with small flips 6.0 / 3.7 ns.
+   * - Attempt
+     - dc_gain_1 / dc_gain_2 at tt
+   * - trimmed cells, divider lean 0.5225, half-scale clamp, plain discharge mirror
+     - 23.1 / 22.7 dB
+   * - divider lean set on the integrators' states, clamp and discharge mirror mended
+     - 50.1 to 52.0 / 53.0 to 53.5 dB in two trials (hand runs; their ff figures were not read back)
+   * - the same with the squarer/divider's output cascodes on their own gate line (this circuit)
+     - 43.7 / 45.2 dB, with 45.6 / 54.8 dB at ff and 49.1 / 48.9 dB at ss
+
+The last step was taken for ff, where the output mirror's input cascode had run out of VDS (design
+notes), and it gave up some of the gain at tt. The tilt reads zero at every corner
+because the two halves are mirror images with no mismatch, so only the bow carries information until
+the bench runs with mismatch samples. chop_swap now runs at reltol 1e-4. On this circuit at tt its
+figures at 1e-4 and 1e-5 differed by at most 0.013 ns (0.7355 against 0.7358 ns/uA, 0.153 against
+0.165 ns and -2.366 against -2.358 ns).
+
+The swap loss still grows with the integrand by five to seven times its budget. The mended leak cut
+the growth at tt from 1.15 to 0.74 ns/uA. The cells' own settling, 39 to 290 ns in the first build's
+hand runs against the plan's 50 ns, is the remaining suspect and is not mended yet. Scaled from the
+review's 0.68 ns/uA case, this growth is a third harmonic near -59 dBc at -6 dBFS.
+
+Input splitter
+--------------
+splitter_swap runs the input stage alone with the chop toggling for seven clocks at six DC inputs and
+fits the charge lost at each swap as q0 + t0 i + t1 i^2. splitter_offset takes 30 mismatch samples of
+the input stage alone in each chop phase. Both are in the signoff run of commit 19bdd63, except the
+offset at ss and ff (hand runs of the same bench and commit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Loss at each swap, -15 / +15 uA (ns of input)
+     - 3.34 / 1.67
+     -
+     -
+     -
+   * - Loss growth t1 (ns/uA)
+     - -0.038
+     -
+     -
+     -
+   * - Second harmonic at -6 dBFS (dBc)
+     - -74.5
+     - -74.7
+     - -73.7
+     - -71
+   * - Offset in each phase, 3 sigma of 30 samples (uA)
+     - -1.87 to +1.64
+     - -2.13 to +1.86
+     - -1.72 to +1.51
+     - ±1
+
+The per-phase offset and the swap charge trade against each other through the units' area. The
+attempts so far:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Splitter
+     - Each phase, 3 sigma
+     - Swap loss at -15 / +15 uA, second harmonic
+   * - first build's sizes, one diode per path
+     - about 2.4 uA (design review)
+     - 17.0 / 10.3 ns, about -59 dBc
+   * - four times that area
+     - 1.22 uA (28 samples, scratch decks at tt)
+     - 62.5 / 37.7 ns, about -48 dBc
+   * - timed swap, shared flip, 4 um2 units (this circuit)
+     - 1.87 uA
+     - 3.34 / 1.67 ns, -74.5 dBc
+
+The loop absorbs a per-phase offset as a square wave at half the clock, and the first integrator's cell
+sets add 18 to 22 uA of their own at 3 sigma, so the splitter's share is small beside them.
 
 Supply
 ------
 Each block's own supply current at tt with zero input, from the supply bench (hand runs for the first
-two columns, the signoff run for the last):
+two columns, signoff runs for the last two):
 
 .. list-table::
    :header-rows: 1
@@ -234,23 +307,29 @@ two columns, the signoff run for the last):
      - First build
      - Trimmed cells, one-diode splitter
      - Trimmed cells, two-path splitter
+     - Mended leak, timed-swap splitter (19bdd63)
    * - First integrator
      - 282.2
      - 259.4
      - 259.7
+     - 260.4
    * - Second integrator
      - 227.0
      - 206.1
      - 206.1
+     - 205.8
    * - Input splitter
      - 43.9
      - 43.9
      - 71.0
+     - 70.6
    * - Comparator
      - 11.3
      - 11.5
      - 11.5
+     - 11.5
    * - Bias
+     - 6.1
      - 6.1
      - 6.1
      - 6.1
@@ -258,11 +337,14 @@ two columns, the signoff run for the last):
      - 6.0
      - 6.0
      - 6.0
+     - 6.0
    * - D1 stage
      - 3.1
      - 3.2
      - 3.2
+     - 3.2
    * - Kit cells
+     - 0.2
      - 0.2
      - 0.2
      - 0.2
@@ -270,3 +352,67 @@ two columns, the signoff run for the last):
      - 579.7
      - 536.2
      - 563.8
+     - 563.7
+
+Run times
+---------
+Wall time of each bench in the signoff run of commit 19bdd63, on 8 cores that the run shared with the
+two spectrum runs (niced) and a helper's two chop_swap runs, so every figure is slower than on an idle
+machine. The whole spec group took 45.5 minutes. dc_density is the 221-clock whole-modulator deck
+(221 us of transient at the default tolerance).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Jobs
+     - Mean, minutes
+     - Longest, minutes
+   * - dc_density
+     - 3
+     - 21.0
+     - 22.2
+   * - dc_conversion (three inputs)
+     - 1
+     - 15.4
+     - 15.4
+   * - startup
+     - 3
+     - 14.5
+     - 15.4
+   * - chop_swap (then at reltol 1e-5)
+     - 3
+     - 12.7
+     - 13.2
+   * - splitter_swap
+     - 3
+     - 9.0
+     - 9.7
+   * - supply
+     - 1
+     - 5.9
+     - 5.9
+   * - integrator_linearity
+     - 3
+     - 5.5
+     - 7.3
+   * - integrator_gain
+     - 3
+     - 4.4
+     - 6.5
+   * - dc_offset
+     - 90
+     - 1.2
+     - 2.4
+   * - splitter_offset
+     - 30
+     - 0.2
+     - 0.3
+   * - comparator_step, geometric_mean_sweep and the three loop benches
+     - 15
+     - under 0.3
+     - under 0.3
+
+A hand run of chop_swap at reltol 1e-4 took 8.6 minutes at tt on a similarly loaded machine, and the
+bench now runs at that tolerance.
+

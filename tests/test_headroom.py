@@ -31,6 +31,20 @@ def test_devices_leave_out_switches_and_logic():
     assert headroom.devices(LISTING) == NAMES
 
 
+SPLITTER_AND_CLAMP = """
+  20 : m.xmod.xin.xmsdn.msky130_fd_pr__nfet_01v8_lvt dp share dq 0 nlowvt_model l=0.15
+  21 : m.xmod.xin.xmt1p.msky130_fd_pr__pfet_01v8 delay1 chop vdd vdd pshort_model l=1.5
+  22 : m.xmod.xin.xmdp01c.msky130_fd_pr__nfet_01v8 dp nc tail 0 nshort_model l=0.5
+  23 : m.xmod.xint1.xa.xmc5a.msky130_fd_pr__pfet_01v8 so pb vdd vdd pshort_model l=2
+  24 : m.xmod.xint1.xa.xmc4.msky130_fd_pr__pfet_01v8 oc dc so vdd pshort_model l=1
+"""
+
+
+def test_swap_timing_and_clamp_limit_sources_are_left_out():
+    assert headroom.devices(SPLITTER_AND_CLAMP) == ["m.xmod.xin.xmdp01c.msky130_fd_pr__nfet_01v8",
+                                                    "m.xmod.xint1.xa.xmc4.msky130_fd_pr__pfet_01v8"]
+
+
 def test_empty_listing_fails():
     with pytest.raises(headroom.HeadroomError):
         headroom.devices("no devices here")

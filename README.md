@@ -28,29 +28,31 @@ estimated wire loads, simulated in ngspice with the kit's models. Each names the
 
 | Figure | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Limit | Run |
 |---|---|---|---|---|---|
-| Density at -15 / 0 / +10 uA DC, 200 clocks | 0.155 / 0.500 / 0.735 | | | error at most 0.03 | signoff run, dc_conversion |
-| Density at +10 uA DC, 200 clocks | 0.735 | 0.745 | 0.730 | 0.72 to 0.78 | signoff run, dc_density |
+| Density at -15 / 0 / +10 uA DC, 200 clocks | 0.125 / 0.500 / 0.750 | | | error at most 0.03 | signoff run, dc_conversion |
+| Density at +10 uA DC, 200 clocks | 0.750 | 0.745 | 0.745 | 0.72 to 0.78 | signoff run, dc_density |
 | Geometric-mean error, 4 to 16 uA grid | 1.35 % | 2.20 % | 4.17 % | at most 5 % | signoff run, geometric_mean_sweep |
 | Comparator delay, 1 uA step | 18.9 ns | 22.5 ns | 16.3 ns | at most 50 ns | signoff run, comparator_step |
-| Squarer/divider phase margin, worst (Iy, Ix) pair | 61.2 deg | 62.5 deg | 61.5 deg | at least 45 deg | signoff run, squarer_divider_loop |
+| Squarer/divider phase margin, worst (Iy, Ix) pair | 60.8 deg | 62.4 deg | 60.9 deg | at least 45 deg | signoff run, squarer_divider_loop |
 | Buffered-diode phase margin | 59.3 deg | 63.6 deg | 60.9 deg | at least 45 deg | signoff run, buffered_diode_loop |
 | Comparator loop phase margin, worst sign | 64.0 deg | 103.2 deg | 59.0 deg | at least 45 deg | signoff run, comparator_loop |
-| Start-up from a supply ramp | 10.5 us | 11.4 us | 10.8 us | at most 100 us | signoff run, startup |
-| Offset, mean ± 3 sigma of 30 mismatch samples | -13 to +127 nA | -158 to +297 nA | +26 to +69 nA | ±400 nA (stretch ±200 nA) | signoff run, dc_offset |
-| First and second integrator DC gain | 23.1 / 22.7 dB | 24.8 / 23.2 dB | 22.0 / 20.8 dB | at least 40 dB (our own rows) | signoff run, integrator_gain |
-| Swap loss, its growth, sign difference | 136 ns, 1.15 ns/uA, 1.6 ns | 133 ns, 0.65 ns/uA, 2.3 ns | 181 ns, 1.06 ns/uA, 3.4 ns | growth 0.15 ns/uA, differences 1.5 ns (budget) | hand run, chop_swap |
-| First integrator gain bow over the -6 dBFS states | 0.012 % | 0.030 % | 0.54 % | 1.5 % (budget) | hand run, integrator_linearity |
-| Modulator supply current, 1.8 V | 564 uA | | | at most 600 uA with the decimator | signoff run, supply (modulator_current) |
-| SNDR, -6 dBFS at 1953 Hz, 2,048 clocks, reltol 1e-4 | 48.9 dB | | | 60 dB target on transistors | hand run, make spectrum RECORD=2048 CYCLES=4, one-diode splitter |
+| Start-up from a supply ramp | 11.2 us | 12.3 us | 9.9 us | at most 100 us | signoff run, startup |
+| Offset, mean ± 3 sigma of 30 mismatch samples | +9 to +123 nA | -45 to +187 nA | +38 to +71 nA | ±400 nA (stretch ±200 nA) | signoff run, dc_offset |
+| First and second integrator DC gain | 43.7 / 45.2 dB | 49.1 / 48.9 dB | 45.6 / 54.8 dB | at least 40 dB (our own rows) | signoff run, integrator_gain |
+| First integrator gain bow over the -6 dBFS states | 0.10 % | 0.48 % | 0.34 % | at most 1.5 % (our own row) | signoff run, integrator_linearity |
+| Swap loss, its growth | 138 ns, 0.74 ns/uA | 134 ns, 0.77 ns/uA | 156 ns, 1.02 ns/uA | growth at most 0.15 ns/uA (our own row) | signoff run, chop_swap |
+| Swap loss difference, rising against falling chop / positive against negative integrand | 0.17 / -2.36 ns | -0.20 / -2.72 ns | 0.08 / -2.48 ns | at most 1.5 ns (our own rows) | signoff run, chop_swap |
+| Splitter swap second harmonic at -6 dBFS | -74.5 dBc | -74.7 dBc | -73.7 dBc | at most -71 dBc (our own row) | signoff run, splitter_swap |
+| Splitter offset in each chop phase, 3 sigma of 30 samples | -1.87 to +1.64 uA | -2.13 to +1.86 uA | -1.72 to +1.51 uA | ±1 uA (our own row) | signoff run and hand runs, splitter_offset |
+| Modulator supply current, 1.8 V | 563.7 uA | | | at most 600 uA with the decimator | signoff run, supply (modulator_current) |
+| SNDR, -6 dBFS at 1953 Hz, 2,048 clocks, reltol 1e-4 | not finished | | | 60 dB target on transistors | hand run, make spectrum RECORD=2048 CYCLES=4 |
+| SNDR, -6 dBFS at 1221 Hz, 4,096 clocks, reltol 1e-4 | not finished | | | 60 dB target on transistors | hand run, make spectrum |
 
-A first signoff run stopped all three dc_density runs at the bench's former 20-minute time-out on a
-machine shared with two spectrum runs. The time-out is now 60 minutes, and the density row comes from
-the second run (SIGNOFF OPEN, 23 minutes on 8 cores for the whole of .ci/run). The integrator gain rows, the
-supply (which waits for the decimator's share) and every figure that misses its budget stand in
-`signoff/pending` with the other open items: the model, the decimator and its flow, the layout and
-the datasheet are not built yet. The swap and linearity benches have no rows, so `signoff run` does
-not run them. doc/results.rst holds the long runs, the offset budget line by line and each block's
-supply current.
+The signoff run is of commit 19bdd63, the circuit of both spectrum runs. Its swap-loss growth, its
+swap-loss sign difference and the splitter's per-phase offset miss their rows, and stand in
+`signoff/pending` with the supply (which waits for the decimator's share) and the other open items:
+the model, the decimator and its flow, the layout and the datasheet are not built yet.
+doc/results.rst holds the long runs, the offset budget line by line, each block's supply current and
+each bench's run time.
 
 ## Use
 
@@ -96,39 +98,46 @@ these currents:
 | Reference i0 | 3 uA | 2 uA |
 | Capacitor a half | 44 pF (4 × 74.5 × 74.5 um) | 29 pF (4 × 60 × 60 um) |
 | tau | 1.8 us | 1.44 us |
-| Clamp i_lim at tt (hand run) | 6.17 uA | 5.08 uA |
-| States at +10 uA DC over the three corners (schematic, signoff run, dc_density) | 3.1 to 5.9 uA | 2.4 to 4.6 uA |
+| Clamp i_lim over the three corners (scratch hand run) | 11.5 to 12.1 uA | 9.2 to 9.7 uA |
+| States at +10 uA DC over the three corners (schematic, signoff run, dc_density) | 3.2 to 5.9 uA | 2.4 to 4.6 uA |
 
 idac is ±20 uA, so the density is (1 + iin/20 uA)/2. The first integrator's dac pair steers 1.5 uA
 a side and the feed-forward pair 0.5 uA, which puts the loop filter's zero at 1.5 T.
 
 The first integrator's cell sets swap at every clock edge (N = 1), driven by one kit flip-flop that
 toggles on the buffered clock. Until a set settles at its new operating point it keeps delivering the
-current of the half it has just left, so every swap loses about 130 ns of the previous clock's
+current of the half it has just left, so every swap loses about 140 ns of the previous clock's
 integrand. With a swap at every edge that loss is nearly the same at every clock and acts as a fixed
 filter on the integrand, where a swap every eighth clock modulated the integrator's gain and cost
 about 10 dB of SNDR (doc/results.rst).
 
 The input splitter has two identical paths, P and Q. Each is a cascoded nfet diode on its own pfet
-bias source (I_B = 23.7 uA, above the 20 uA full scale), with a source copy through its own pfet
-flip and a sink copy, both 3/40 of the diode. The chop switches the sensor pin into one path, whose
-source copy feeds x+ and whose sink copy draws from x-. The idle path, carrying I_B alone, feeds x-
-and draws from x+, so the bias shares cancel with no return source. At each swap the two paths trade
-roles, so a mismatch between them changes sign with the chop while the signal keeps its sign. The
-two 4 uA common-mode sources swap between x+ and x- with the chop, and the feed-forward pair f± takes
-fixed 1/40 copies of both paths and is never chopped.
+bias source (I_B = 23.7 uA, above the 20 uA full scale) with a sink copy of 6/40. The chop switches the
+sensor pin into one path, whose sink copy draws from x-, while the idle path's sink copy draws from
+x+. One shared pfet flip takes 1/40 of both diodes, 0.025 (2 I_B + iin) in all, and gives two x halves
+of three times that, which cancel the sink copies' bias share and trade x+ and x- with the chop. At
+each swap the paths trade roles, so a mismatch between them changes sign with the chop while the
+signal keeps its sign. The swap is timed: for about 5 ns after each chop edge the pin rests on the
+sensor's capacitance and the two diode lines are shorted, so the path going idle drops its gate charge
+into both lines at once, and the shared flip's gate does not move. The two 4 uA common-mode sources
+swap between x+ and x- with the chop, and the feed-forward pair f± is fed from the shared flip and
+fixed 1/40 sink copies and is never chopped.
 
-The clamps are built from one repeated limit unit and form the surplus at half scale. They sit at
-6.1 to 6.3 uA in the first integrator and 5.1 uA in the second over the three corners, far below the
-squarer/divider's largest output of 33 to 48 uA (hand runs).
+Each clamp mirrors the other half's state through pfets whose sources sit on matched limit sources.
+Below the limit both sources run in triode at the same current, so the copy follows the state, and
+above it the output source holds the limit. They sit at 11.5 to 12.1 uA in the first integrator and
+9.2 to 9.7 uA in the second over the three corners (a scratch hand run at a state of 35 to 41 uA).
+The squarer/divider's averaging divider leans toward g1 by 0.5084, which leaves its output flat
+against iy over the states that the integrators use, and its output cascodes have their own gate
+line.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | One block a file, SPICE subcircuits. Leaf cells are listed in signoff/kamber_loop.toml; integrator and modulator are parents that the decks include. input_stage.sp, whose unit devices are repeated lines, is written by tools/write_input_stage.py. |
-| benches/ | ngspice decks, one for each row of the specification that is built, the integrator block benches and the long spectrum deck |
-| kamberloop/ | Python: raw-file reader, density, start-up, SNDR and swap-loss measurements, the clock-by-clock tolerance comparison, and the command benches (dc conversion, supply, headroom, the buffered-diode and comparator loops) |
+| benches/ | ngspice decks, one for each row of the specification that is built, the integrator and splitter block benches and the long spectrum deck |
+| kamberloop/ | Python: raw-file reader, density, start-up, SNDR, swap-loss and splitter swap-charge measurements, the clock-by-clock tolerance comparison, and the command benches (dc conversion, supply, headroom, the buffered-diode and comparator loops) |
 | tools/ | The input stage's netlist writer |
 | signoff/ | The sign-off configuration, the locked limits (an exact copy), the pending list, and in long/ the configuration of runs too long for CI |
 | doc/ | Design review table, design notes, and the results of the long runs (results.rst) |
