@@ -211,3 +211,30 @@ each chop edge the pin rests on the sensor's capacitance and the two diode lines
 path going idle drops its gate charge into both lines at once and moves x+ and x- alike. One shared
 flip, fed by both paths' copies, gives the x halves, so its gate does not move at the swaps. The loss
 fell to 1.3 to 3.3 ns, with a growth of -0.038 ns/uA (splitter_swap, tt).
+
+Swap loss set by the squarer/divider
+------------------------------------
+The swap loss kept growing with the integrand (0.74 ns/uA at tt) after the leak was mended. Scratch
+decks stepped one cell set alone between the two halves' operating points and reproduced the bench
+(0.71 ns/uA). With an ideal squarer/divider in the set the loss fell to 22 to 28 ns with no growth,
+and with both cells ideal to 1 ns, so the squarer/divider sets it. After a 35 uA integrand its output
+must fall from 11 to 0.5 uA, its loop node n3 slews by 0.39 V, and the output mirror and the next
+geometric-mean input then settle slowly at that small current. Faster cells were not enough: a
+quarter-size output mirror, doubled sinks and smaller divider capacitors left the growth at 0.42 to
+0.83 ns/uA. A trial that parks both sets' outputs on a dump capacitor for the first 0.24 us of every
+clock brought the growth to 0.003 / 0.053 / -0.018 ns/uA at tt / ss / ff (chop_swap, hand runs), but
+it scales the first integrator's input by about 0.76, which no spectrum run has checked, and it
+doubles chop_swap's run time, so it is not in the circuit yet.
+
+Splitter offset against its swap charge
+---------------------------------------
+Growing one device group of the splitter at a time (30 samples at tt) put about 43 % of the
+per-phase offset's variance on the diode, sink and flip-input units, 29 % on the bias sources, 19 % on
+the x halves and flip and 8 % on the common-mode sources. Wider or longer diode units at w/l = 1/4
+multiplied the swap charge's growth t1 by 5 to 10, while narrow long units (w = 0.42, l = 8) lowered
+both the mismatch and t1. Bias strings of four units, or units longer than the bias master's 2 um,
+lost current to body effect, so I_B fell toward 20 uA, which starved the -20 uA point and raised t1,
+and common-mode strings of eight lost 10 % of their current. A trial with narrow long units, bias
+units of w = 5.3 l = 4.04 and wider common-mode units met both splitter rows, but at ss only at their
+limits (-1.00 uA, -71.2 dBc), left the input stage's cascode headroom below zero at ss and was not run
+through dc_conversion or dc_offset, so it is not in the circuit yet.

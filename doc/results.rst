@@ -60,8 +60,8 @@ not told apart.
      - the same circuit, the full record
      - 4,096
      - 1e-4
-     - not finished
-     -
+     - stopped unfinished
+     - 121 min when stopped
 
 The first-build rows are the runs behind the design review's findings C7 and C9. Attempt 1 misses the
 60 dB target and is the best transistor figure so far. Attempt 1 gained
@@ -101,6 +101,9 @@ at tt.
 At 1e-4 the first state is within 0.03 mV of the 1e-5 run over 300 clocks, well below the 0.11 mV that
 a 1.5 ns swap difference makes, so 1e-4 is the tolerance of every spectrum run. The 1e-5 run took
 6.4 s a clock, 1e-4 2.9 s and 1e-3 1.25 s on one thread.
+
+Attempt 3 was stopped by hand after 121 minutes of ngspice time, because the 2,048-clock run of the
+same circuit showed that it could not end before the working session did. It gave no figure.
 
 Three runs started on the trimmed cells with earlier versions of the two-path splitter, two with the
 chop at every clock and one with it held, were cut off unfinished, two by the end of a working session
@@ -233,9 +236,9 @@ figures at 1e-4 and 1e-5 differed by at most 0.013 ns (0.7355 against 0.7358 ns/
 0.165 ns and -2.366 against -2.358 ns).
 
 The swap loss still grows with the integrand by five to seven times its budget. The mended leak cut
-the growth at tt from 1.15 to 0.74 ns/uA. The cells' own settling, 39 to 290 ns in the first build's
-hand runs against the plan's 50 ns, is the remaining suspect and is not mended yet. Scaled from the
-review's 0.68 ns/uA case, this growth is a third harmonic near -59 dBc at -6 dBFS.
+the growth at tt from 1.15 to 0.74 ns/uA. Scratch decks with ideal cells put the rest on the
+squarer/divider's settling at small outputs (design notes). Scaled from the review's 0.68 ns/uA case,
+this growth is a third harmonic near -59 dBc at -6 dBFS.
 
 Input splitter
 --------------

@@ -45,7 +45,7 @@ estimated wire loads, simulated in ngspice with the kit's models. Each names the
 | Splitter offset in each chop phase, 3 sigma of 30 samples | -1.87 to +1.64 uA | -2.13 to +1.86 uA | -1.72 to +1.51 uA | ±1 uA (our own row) | signoff run and hand runs, splitter_offset |
 | Modulator supply current, 1.8 V | 563.7 uA | | | at most 600 uA with the decimator | signoff run, supply (modulator_current) |
 | SNDR, -6 dBFS at 1953 Hz, 2,048 clocks, reltol 1e-4 | not finished | | | 60 dB target on transistors | hand run, make spectrum RECORD=2048 CYCLES=4 |
-| SNDR, -6 dBFS at 1221 Hz, 4,096 clocks, reltol 1e-4 | not finished | | | 60 dB target on transistors | hand run, make spectrum |
+| SNDR, -6 dBFS at 1221 Hz, 4,096 clocks, reltol 1e-4 | not run to its end | | | 60 dB target on transistors | hand run, make spectrum |
 
 The signoff run is of commit 19bdd63, the circuit of both spectrum runs. Its swap-loss growth, its
 swap-loss sign difference and the splitter's per-phase offset miss their rows, and stand in
