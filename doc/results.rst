@@ -419,3 +419,10 @@ machine. The whole spec group took 45.5 minutes. dc_density is the 221-clock who
 A hand run of chop_swap at reltol 1e-4 took 8.6 minutes at tt on a similarly loaded machine, and the
 bench now runs at that tolerance.
 
+The clean-clone ``.ci/run`` of commit 1c247e1, on 8 cores shared only with the 2,048-clock spectrum
+run, took 43.6 minutes (2,605 s in the spec group). Its whole-modulator decks took 19 to 24 minutes
+(dc_density), 12 to 13 (startup) and 14 (dc_conversion), about twice what they took before the
+splitter's swap timing was added. Its short pulses and slow delay chain most likely add time steps to
+every clock, which has not been profiled. chop_swap at reltol 1e-4 took 6 to 7 minutes and splitter_swap 9. The 30 minutes that we
+allow the whole of CI is missed, and it stands in signoff/pending.
+

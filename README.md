@@ -39,17 +39,20 @@ estimated wire loads, simulated in ngspice with the kit's models. Each names the
 | Offset, mean ± 3 sigma of 30 mismatch samples | +9 to +123 nA | -45 to +187 nA | +38 to +71 nA | ±400 nA (stretch ±200 nA) | signoff run, dc_offset |
 | First and second integrator DC gain | 43.7 / 45.2 dB | 49.1 / 48.9 dB | 45.6 / 54.8 dB | at least 40 dB (our own rows) | signoff run, integrator_gain |
 | First integrator gain bow over the -6 dBFS states | 0.10 % | 0.48 % | 0.34 % | at most 1.5 % (our own row) | signoff run, integrator_linearity |
-| Swap loss, its growth | 138 ns, 0.74 ns/uA | 134 ns, 0.77 ns/uA | 156 ns, 1.02 ns/uA | growth at most 0.15 ns/uA (our own row) | signoff run, chop_swap |
-| Swap loss difference, rising against falling chop / positive against negative integrand | 0.17 / -2.36 ns | -0.20 / -2.72 ns | 0.08 / -2.48 ns | at most 1.5 ns (our own rows) | signoff run, chop_swap |
+| Swap loss, its growth | 138 ns, 0.74 ns/uA | 134 ns, 0.77 ns/uA | 156 ns, 1.02 ns/uA | growth at most 0.15 ns/uA (our own row) | .ci/run of commit 1c247e1, chop_swap at reltol 1e-4 |
+| Swap loss difference, rising against falling chop / positive against negative integrand | 0.15 / -2.37 ns | -0.15 / -2.81 ns | 0.08 / -2.51 ns | at most 1.5 ns (our own rows) | .ci/run of commit 1c247e1, chop_swap at reltol 1e-4 |
 | Splitter swap second harmonic at -6 dBFS | -74.5 dBc | -74.7 dBc | -73.7 dBc | at most -71 dBc (our own row) | signoff run, splitter_swap |
 | Splitter offset in each chop phase, 3 sigma of 30 samples | -1.87 to +1.64 uA | -2.13 to +1.86 uA | -1.72 to +1.51 uA | ±1 uA (our own row) | signoff run and hand runs, splitter_offset |
 | Modulator supply current, 1.8 V | 563.7 uA | | | at most 600 uA with the decimator | signoff run, supply (modulator_current) |
 | SNDR, -6 dBFS at 1953 Hz, 2,048 clocks, reltol 1e-4 | not finished | | | 60 dB target on transistors | hand run, make spectrum RECORD=2048 CYCLES=4 |
 | SNDR, -6 dBFS at 1221 Hz, 4,096 clocks, reltol 1e-4 | not run to its end | | | 60 dB target on transistors | hand run, make spectrum |
 
-The signoff run is of commit 19bdd63, the circuit of both spectrum runs. Its swap-loss growth, its
-swap-loss sign difference and the splitter's per-phase offset miss their rows, and stand in
-`signoff/pending` with the supply (which waits for the decimator's share) and the other open items:
+The signoff run is of commit 19bdd63, the circuit of both spectrum runs. The clean-clone `.ci/run` of
+commit 1c247e1 (the same circuits, chop_swap at reltol 1e-4) ended SIGNOFF OPEN with the same figures
+except the chop_swap rows given above, in 43.6 minutes on 8 cores against the 30 minutes we allow
+it. The whole-modulator decks have taken about twice as long since the splitter's swap timing was
+added. The swap-loss growth, the swap-loss sign difference and the splitter's per-phase offset miss
+their rows, and stand in `signoff/pending` with the CI time, the supply (which waits for the decimator's share) and the other open items:
 the model, the decimator and its flow, the layout and the datasheet are not built yet.
 doc/results.rst holds the long runs, the offset budget line by line, each block's supply current and
 each bench's run time.
