@@ -55,7 +55,7 @@ not told apart.
      - 2,048
      - 1e-4
      - not finished
-     -
+     - over 197 min
    * - 3
      - the same circuit, the full record
      - 4,096
@@ -104,6 +104,8 @@ a 1.5 ns swap difference makes, so 1e-4 is the tolerance of every spectrum run. 
 
 Attempt 3 was stopped by hand after 121 minutes of ngspice time, because the 2,048-clock run of the
 same circuit showed that it could not end before the working session did. It gave no figure.
+Attempt 2 had run for 197 minutes of ngspice time, against 100 for attempt 1, when these results were written,
+and had not finished. Both are slowed by the splitter's swap timing (see Run times).
 
 Three runs started on the trimmed cells with earlier versions of the two-path splitter, two with the
 chop at every clock and one with it held, were cut off unfinished, two by the end of a working session

@@ -52,8 +52,9 @@ commit 1c247e1 (the same circuits, chop_swap at reltol 1e-4) ended SIGNOFF OPEN 
 except the chop_swap rows given above, in 43.6 minutes on 8 cores against the 30 minutes we allow
 it. The whole-modulator decks have taken about twice as long since the splitter's swap timing was
 added. The swap-loss growth, the swap-loss sign difference and the splitter's per-phase offset miss
-their rows, and stand in `signoff/pending` with the CI time, the supply (which waits for the decimator's share) and the other open items:
-the model, the decimator and its flow, the layout and the datasheet are not built yet.
+their rows, and stand in `signoff/pending` with the CI time, the transistor SNDR, the supply (which
+waits for the decimator's share) and the other open items: the model, the decimator and its flow,
+the layout and the datasheet are not built yet.
 doc/results.rst holds the long runs, the offset budget line by line, each block's supply current and
 each bench's run time.
 
