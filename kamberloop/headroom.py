@@ -21,8 +21,7 @@ LEAST_CURRENT = 100e-9
 BY_DESIGN = re.compile(
     r"\.x\d+\.msky130"               # inside a kit standard cell
     r"|\.xt[ab]\d\.xm[np]\."          # integrator chop transmission gates
-    r"|\.xin\.xm(s[a-z]?\d|i\d)"      # input stage chop and pin switches, chop inverter
-    r"|\.xin\.xm(sd[np]|t)"           # input stage diode-line short and swap timing logic
+    r"|\.xin\.xm(s[a-z]?\d|sd[np]|i\d|t)"  # input stage switches, diode-line short, chop inverter, swap timing
     r"|\.xint\d\.x[ab]\.xmc[35][ab]\." # clamp limit sources, in triode below the limit
     r"|\.xdac\d\.xm(p[45]|n[56])\."   # dac steering switches
     r"|\.xcmp\.xm(a|o|f)\d"           # comparator amplifier, output and feedback followers
