@@ -238,3 +238,11 @@ and common-mode strings of eight lost 10 % of their current. A trial with narrow
 units of w = 5.3 l = 4.04 and wider common-mode units met both splitter rows, but at ss only at their
 limits (-1.00 uA, -71.2 dBc), left the input stage's cascode headroom below zero at ss and was not run
 through dc_conversion or dc_offset, so it is not in the circuit yet.
+
+Headroom read on the new clamp and swap timing
+----------------------------------------------
+The first headroom run on the mended integrators read -113 mV at every input, on a limit source of
+the second integrator's clamp. Below the limit both limit sources of the new clamp sit in triode by
+design, and the splitter's swap-timing logic and diode-line short were also outside the bench's list
+of by-design devices. Both are now left out, with a test, and the bench reads the real least margins
+(the squarer/divider's drain follower and a common-mode cascode at ss).
