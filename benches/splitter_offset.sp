@@ -53,13 +53,13 @@ foreach input -20u 20u
   alter isig dc = $input
   op
   let least = 1
-  foreach device xmdp01c xmypac xmzpac xmwpac xmdq01c xmyqac xmzqac xmwqac
+  foreach device xmdpc xmypc xmzpc xmwpc xmdqc xmyqc xmzqc xmwqc
     let margin = abs(@m.xin.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xin.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
     if margin < least
       let least = margin
     end
   end
-  foreach device xmbp01_c xmbq01_c xmff2 xmff3ac xmhaac xmhbac
+  foreach device xmbp_c xmbq_c xmff2 xmff3c xmhac xmhbc
     let margin = abs(@m.xin.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xin.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
     if margin < least
       let least = margin

@@ -1,4 +1,4 @@
-"""Writes circuits/input_stage.sp, whose unit devices are repeated instance lines.
+"""Writes circuits/input_stage.sp. Each group of matched units is one kit device with m and mult.
 
 Usage: python3 tools/write_input_stage.py circuits/input_stage.sp [name=value ...]
 """
@@ -19,23 +19,20 @@ for arg in sys.argv[2:]:
 s = sizes
 
 
-def geo(w, l):
+def geo(w, l, count=1):
     w = round(w, 3)
     area = round(0.29 * w, 4)
     perimeter = round(2 * (w + 0.29), 4)
-    return f"w={w:g} l={l:g} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+    copies = f" mult={count} m={count}" if count > 1 else ""
+    return f"w={w:g} l={l:g}{copies} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
 
 
-def nfet(name, d, g, src, w, l, note=""):
-    return (f"* {note}\n" if note else "") + f"X{name} {d} {g} {src} vss sky130_fd_pr__nfet_01v8 {geo(w, l)}"
+def nfet(name, d, g, src, w, l, note="", count=1):
+    return (f"* {note}\n" if note else "") + f"X{name} {d} {g} {src} vss sky130_fd_pr__nfet_01v8 {geo(w, l, count)}"
 
 
-def pfet(name, d, g, src, w, l, note=""):
-    return (f"* {note}\n" if note else "") + f"X{name} {d} {g} {src} vdd sky130_fd_pr__pfet_01v8 {geo(w, l)}"
-
-
-def tags(n):
-    return [chr(ord('a') + i) for i in range(n)] if n <= 26 else [f"{i + 1:02d}" for i in range(n)]
+def pfet(name, d, g, src, w, l, note="", count=1):
+    return (f"* {note}\n" if note else "") + f"X{name} {d} {g} {src} vdd sky130_fd_pr__pfet_01v8 {geo(w, l, count)}"
 
 
 lines = []
@@ -44,40 +41,35 @@ wires = {}
 
 
 def source(prefix, out, count, w, l, series, note=""):
-    """Cascoded pfet source on pb and pc: count strings of series units, each with its own cascode."""
+    """Cascoded pfet source on pb and pc: count strings of series units, merged stage by stage."""
     if note:
         add(f"* {note}")
-    for t in tags(count):
-        node = "vdd"
-        for k in range(series):
-            tail = f"{prefix.lower()}{t}_{k + 1}"
-            add(pfet(f"{prefix}{t}_{k + 1}", tail, "pb", node, w, l))
-            wires[tail] = "1f"
-            node = tail
-        add(pfet(f"{prefix}{t}_c", out, "pc", node, w, 0.5))
+    node = "vdd"
+    for k in range(series):
+        tail = f"{prefix.lower()}_{k + 1}"
+        add(pfet(f"{prefix}_{k + 1}", tail, "pb", node, w, l, count=count))
+        wires[tail] = f"{count}f"
+        node = tail
+    add(pfet(f"{prefix}_c", out, "pc", node, w, 0.5, count=count))
 
 
 def copies(prefix, gate, out, count, note):
-    """nfet units of the path's diode with their own cascodes."""
+    """nfet units of the path's diode under one cascode of as many units."""
     tail = f"{prefix.lower()}_tail"
     wires[tail] = "2f"
     add(f"* {note}")
-    for t in tags(count):
-        add(nfet(f"{prefix}{t}", tail, gate, "vss", s['nw'], s['nl']))
-    for t in tags(count):
-        add(nfet(f"{prefix}{t}c", out, "nc", tail, s['ncw'], 0.5))
+    add(nfet(prefix, tail, gate, "vss", s['nw'], s['nl'], count=count))
+    add(nfet(f"{prefix}c", out, "nc", tail, s['ncw'], 0.5, count=count))
 
 
 def flip_units(prefix, out, count, note=""):
-    """pfet units of the shared flip with their own cascodes."""
+    """pfet units of the shared flip under one cascode of as many units."""
     tail = f"{prefix.lower()}_tail"
     wires[tail] = "2f"
     if note:
         add(f"* {note}")
-    for t in tags(count):
-        add(pfet(f"{prefix}{t}", tail, "flip", "vdd", s['ffw'], s['ffl']))
-    for t in tags(count):
-        add(pfet(f"{prefix}{t}c", out, "pc", tail, s['ffw'], 0.5))
+    add(pfet(prefix, tail, "flip", "vdd", s['ffw'], s['ffl'], count=count))
+    add(pfet(f"{prefix}c", out, "pc", tail, s['ffw'], 0.5, count=count))
 
 
 def tg(name, x, y, on, off, w):
@@ -104,6 +96,9 @@ def nor(name, a, b, y, wn=0.42, wp=1.68):
 
 add("* two-path input current splitter, written by tools/write_input_stage.py")
 add(".subckt input_stage vdd vss iin chop xp xn fp fn nb nc pb pc")
+add("* Matched units are one kit device each, with m for the current and mult for the mismatch. The kit")
+add("* divides the draw by sqrt(l w mult), so the group matches the same units drawn one by one. A wide")
+add("* device with nf fingers would not, since the kit scales its narrow-width mismatch by the whole width.")
 add("")
 add("* chop complement")
 add(pfet("MI1", "chopb", "chop", "vdd", 0.84, 0.15, "drives ten switch pairs"))
@@ -150,7 +145,7 @@ for path in ("p", "q"):
     add("")
     add(f"* path {P}, which takes the pin while chop is {'low' if path == 'p' else 'high'}")
     source(f"MB{P}", diode, s['nib'], s['bw'], s['bl'], s['bs'],
-           "I_B of 23.7 uA, strings of two units for four times the first build's area")
+           "I_B of 23.7 uA, 40 strings of two for four times the first build's area")
     add("")
     copies(f"MD{P}", diode, diode, s['ndn'],
            "diode, 40 units, so 6 units copy 0.15 and 1 unit 0.025\n"

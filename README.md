@@ -139,7 +139,7 @@ line.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One block a file, SPICE subcircuits. Leaf cells are listed in signoff/kamber_loop.toml; integrator and modulator are parents that the decks include. input_stage.sp, whose unit devices are repeated lines, is written by tools/write_input_stage.py. |
+| circuits/ | One block a file, SPICE subcircuits. Leaf cells are listed in signoff/kamber_loop.toml; integrator and modulator are parents that the decks include. input_stage.sp, whose groups of matched units are kit devices with m and mult, is written by tools/write_input_stage.py. |
 | benches/ | ngspice decks, one for each row of the specification that is built, the integrator and splitter block benches and the long spectrum deck |
 | kamberloop/ | Python: raw-file reader, density, start-up, SNDR, swap-loss and splitter swap-charge measurements, the clock-by-clock tolerance comparison, and the command benches (dc conversion, supply, headroom, the buffered-diode and comparator loops) |
 | tools/ | The input stage's netlist writer |
