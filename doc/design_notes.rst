@@ -246,3 +246,21 @@ the second integrator's clamp. Below the limit both limit sources of the new cla
 design, and the splitter's swap-timing logic and diode-line short were also outside the bench's list
 of by-design devices. Both are now left out, with a test, and the bench reads the real least margins
 (the squarer/divider's drain follower and a common-mode cascode at ss).
+
+Whole-modulator decks slowed by the splitter's unit devices
+-----------------------------------------------------------
+With the two-path splitter the whole-modulator decks ran about twice as slowly, and the clean-clone
+CI took 43.6 minutes. A 20-clock profile of dc_density at tt showed the same time steps and Newton
+iterations as before, but a second input stage added to the deck took its analysis time from 46.7 s
+to 85.6 s, so almost all of it went into evaluating the splitter's 608 unit transistors. Each group of
+matched units is now one kit device with ``m`` for its current and ``mult`` for its mismatch, since the
+kit divides the mismatch draw by sqrt(l w mult). The profile then took 25 to 29 s, with a bitstream and
+states equal to the unit netlist's within 1e-15.
+
+A first try used one wide device with ``nf`` fingers. It matched the units' currents at tt, but the
+kit scales its VT shift by a narrow-width factor of the whole width, so 250 groups of 40 narrow nfet
+units spread by 104 nA while the fingered devices spread by 77 nA, and splitter_offset fell from
+0.59 uA to 0.40 uA at 1 sigma. With ``m`` and ``mult`` the same groups spread by 97 nA, within the
+estimate's spread of the units' figure. Two seeds of splitter_offset at tt on both netlists (30 samples
+each) read 0.586 and 0.435 uA on the units and 0.441 and 0.455 uA on the grouped devices, so the
+first seed's 0.59 uA was a high draw of the same statistics.
