@@ -117,8 +117,8 @@ The offset row judges the mean of 30 mismatch samples plus and minus three stand
 dc_offset holds the first integrator's capacitors at their common-mode balance and finds the input
 that nulls the differential capacitor current, from static operating points in the four states of
 chop and bit and a short transient with the chop toggling at every clock edge and the bit at every
-second one. Figures are from dc_offset with 30 samples in the signoff run of commit 19bdd63, the
-integrators with the mended leak and the splitter with the timed swap.
+second one. Figures are from dc_offset with 30 samples in the clean-clone .ci/run of commit 18e05c3, the
+integrators with the mended leak and the splitter with the timed swap, its units grouped.
 
 .. list-table::
    :header-rows: 1
@@ -128,17 +128,17 @@ integrators with the mended leak and the splitter with the timed swap.
      - Mean ± 3 sigma
      - Each chop phase, 3 sigma
    * - tt_027C_1v80
-     - 65.8 nA, 18.9 nA
-     - +9 to +123 nA
-     - 18.9 uA
+     - 59.7 nA, 23.0 nA
+     - -9 to +129 nA
+     - 18.8 uA
    * - ss_n40C_1v62
-     - 70.8 nA, 38.6 nA
-     - -45 to +187 nA
-     - 21.9 uA
+     - 67.6 nA, 37.9 nA
+     - -46 to +181 nA
+     - 22.0 uA
    * - ff_085C_1v98
-     - 54.1 nA, 5.5 nA
-     - +38 to +71 nA
-     - 17.6 uA
+     - 53.4 nA, 5.5 nA
+     - +37 to +70 nA
+     - 17.1 uA
 
 The row's ±400 nA and its ±200 nA stretch are met at every corner. The budget's lines,
 with what was measured for each (no mismatch unless a spread is given):
@@ -160,10 +160,10 @@ with what was measured for each (no mismatch unless a spread is given):
      - 69.6 / 75.1 / 64.8 nA of static offset at tt / ss / ff (the same hand runs), the pin's voltage over 10 MOhm
    * - Residue of the swapped splitter and first integrator, 3 sigma
      - 150 nA
-     - 57 / 116 / 17 nA at tt / ss / ff
+     - 69 / 114 / 17 nA at tt / ss / ff
    * - The splitter alone, each phase, 3 sigma
      - about 1 uA
-     - 1.87 / 2.13 / 1.72 uA at tt / ss / ff (splitter_offset, 30 samples)
+     - 1.38 / 1.57 / 1.26 uA at tt / ss / ff (splitter_offset, 30 samples, the same .ci/run)
 
 The sensor leak at ss is 5 nA over its line, inside the row's margin. Each phase on its own is offset
 by 18 to 22 uA at 3 sigma, almost all of it from the first
@@ -361,10 +361,11 @@ two columns, signoff runs for the last two):
 
 Run times
 ---------
-Wall time of each bench in the signoff run of commit 19bdd63, on 8 cores that the run shared with the
-two spectrum runs (niced) and a helper's two chop_swap runs, so every figure is slower than on an idle
-machine. The whole spec group took 45.5 minutes. dc_density is the 221-clock whole-modulator deck
-(221 us of transient at the default tolerance).
+Wall time of each bench in the clean-clone ``.ci/run`` of commit 18e05c3, on 8 cores that it shared
+with the full spectrum run and with two bench runs of a trial, so every figure is somewhat slower than
+on an idle machine. The spec group took 24.2 minutes and the whole ``.ci/run`` 24.4 minutes, inside
+the 30 minutes that we allow it. dc_density is the 221-clock whole-modulator deck (221 us of transient
+at the default tolerance).
 
 .. list-table::
    :header-rows: 1
@@ -375,56 +376,52 @@ machine. The whole spec group took 45.5 minutes. dc_density is the 221-clock who
      - Longest, minutes
    * - dc_density
      - 3
-     - 21.0
-     - 22.2
-   * - dc_conversion (three inputs)
+     - 13.7
+     - 14.7
+   * - dc_conversion (three inputs, run as three jobs by its command)
      - 1
-     - 15.4
-     - 15.4
+     - 9.5
+     - 9.5
    * - startup
      - 3
-     - 14.5
-     - 15.4
-   * - chop_swap (then at reltol 1e-5)
-     - 3
-     - 12.7
-     - 13.2
-   * - splitter_swap
-     - 3
-     - 9.0
-     - 9.7
-   * - supply
-     - 1
-     - 5.9
-     - 5.9
+     - 7.3
+     - 7.6
    * - integrator_linearity
      - 3
-     - 5.5
-     - 7.3
+     - 4.9
+     - 6.2
    * - integrator_gain
      - 3
-     - 4.4
-     - 6.5
+     - 3.8
+     - 5.0
+   * - chop_swap (reltol 1e-4)
+     - 3
+     - 3.2
+     - 3.5
+   * - supply
+     - 1
+     - 2.8
+     - 2.8
+   * - splitter_swap
+     - 3
+     - 2.4
+     - 2.7
    * - dc_offset
      - 90
-     - 1.2
-     - 2.4
+     - 0.6
+     - 1.0
    * - splitter_offset
-     - 30
-     - 0.2
-     - 0.3
+     - 90
+     - under 0.1
+     - 0.1
    * - comparator_step, geometric_mean_sweep and the three loop benches
      - 15
-     - under 0.3
-     - under 0.3
+     - under 0.4
+     - 0.4
 
-A hand run of chop_swap at reltol 1e-4 took 8.6 minutes at tt on a similarly loaded machine, and the
-bench now runs at that tolerance.
-
-The clean-clone ``.ci/run`` of commit 1c247e1, on 8 cores shared only with the 2,048-clock spectrum
-run, took 43.6 minutes (2,605 s in the spec group). Its whole-modulator decks took 19 to 24 minutes
-(dc_density), 12 to 13 (startup) and 14 (dc_conversion), about twice what they took before the
-splitter's swap timing was added. Its short pulses and slow delay chain most likely add time steps to
-every clock, which has not been profiled. chop_swap at reltol 1e-4 took 6 to 7 minutes and splitter_swap 9. The 30 minutes that we
-allow the whole of CI is missed, and it stands in signoff/pending.
-
+The clean-clone run of commit 1c247e1 had taken 43.6 minutes, its dc_density 19 to 24 minutes a
+corner. A 20-clock profile of dc_density at tt (hand run, default tolerance) put almost all of that
+time into the splitter's 608 unit transistors (design notes), and grouping them into kit devices
+with m and mult took the profile from 46.7 s to 25 to 29 s and dc_density at tt alone to 5.0 minutes
+(hand run on an otherwise lightly loaded machine). At reltol 1e-4 the same profile takes 3.4 s a
+clock, about 240 time steps, most of them within a few nanoseconds of the clock edges.

@@ -29,32 +29,32 @@ estimated wire loads, simulated in ngspice with the kit's models. Each names the
 | Figure | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Limit | Run |
 |---|---|---|---|---|---|
 | Density at -15 / 0 / +10 uA DC, 200 clocks | 0.125 / 0.500 / 0.750 | | | error at most 0.03 | signoff run, dc_conversion |
-| Density at +10 uA DC, 200 clocks | 0.750 | 0.745 | 0.745 | 0.72 to 0.78 | signoff run, dc_density |
+| Density at +10 uA DC, 200 clocks | 0.745 | 0.750 | 0.745 | 0.72 to 0.78 | signoff run, dc_density |
 | Geometric-mean error, 4 to 16 uA grid | 1.35 % | 2.20 % | 4.17 % | at most 5 % | signoff run, geometric_mean_sweep |
 | Comparator delay, 1 uA step | 18.9 ns | 22.5 ns | 16.3 ns | at most 50 ns | signoff run, comparator_step |
 | Squarer/divider phase margin, worst (Iy, Ix) pair | 60.8 deg | 62.4 deg | 60.9 deg | at least 45 deg | signoff run, squarer_divider_loop |
 | Buffered-diode phase margin | 59.3 deg | 63.6 deg | 60.9 deg | at least 45 deg | signoff run, buffered_diode_loop |
 | Comparator loop phase margin, worst sign | 64.0 deg | 103.2 deg | 59.0 deg | at least 45 deg | signoff run, comparator_loop |
 | Start-up from a supply ramp | 11.2 us | 12.3 us | 9.9 us | at most 100 us | signoff run, startup |
-| Offset, mean ± 3 sigma of 30 mismatch samples | +9 to +123 nA | -45 to +187 nA | +38 to +71 nA | ±400 nA (stretch ±200 nA) | signoff run, dc_offset |
+| Offset, mean ± 3 sigma of 30 mismatch samples | -9 to +129 nA | -46 to +181 nA | +37 to +70 nA | ±400 nA (stretch ±200 nA) | signoff run, dc_offset |
 | First and second integrator DC gain | 43.7 / 45.2 dB | 49.1 / 48.9 dB | 45.6 / 54.8 dB | at least 40 dB (our own rows) | signoff run, integrator_gain |
 | First integrator gain bow over the -6 dBFS states | 0.10 % | 0.48 % | 0.34 % | at most 1.5 % (our own row) | signoff run, integrator_linearity |
-| Swap loss, its growth | 138 ns, 0.74 ns/uA | 134 ns, 0.77 ns/uA | 156 ns, 1.02 ns/uA | growth at most 0.15 ns/uA (our own row) | .ci/run of commit 1c247e1, chop_swap at reltol 1e-4 |
-| Swap loss difference, rising against falling chop / positive against negative integrand | 0.15 / -2.37 ns | -0.15 / -2.81 ns | 0.08 / -2.51 ns | at most 1.5 ns (our own rows) | .ci/run of commit 1c247e1, chop_swap at reltol 1e-4 |
+| Swap loss, its growth | 138 ns, 0.74 ns/uA | 134 ns, 0.77 ns/uA | 156 ns, 1.02 ns/uA | growth at most 0.15 ns/uA (our own row) | signoff run, chop_swap at reltol 1e-4 |
+| Swap loss difference, rising against falling chop / positive against negative integrand | 0.15 / -2.37 ns | -0.15 / -2.81 ns | 0.08 / -2.51 ns | at most 1.5 ns (our own rows) | signoff run, chop_swap at reltol 1e-4 |
 | Splitter swap second harmonic at -6 dBFS | -74.5 dBc | -74.7 dBc | -73.7 dBc | at most -71 dBc (our own row) | signoff run, splitter_swap |
-| Splitter offset in each chop phase, 3 sigma of 30 samples | -1.87 to +1.64 uA | -2.13 to +1.86 uA | -1.72 to +1.51 uA | ±1 uA (our own row) | signoff run and hand runs, splitter_offset |
+| Splitter offset in each chop phase, 3 sigma of 30 samples | -1.38 to +1.27 uA | -1.57 to +1.46 uA | -1.26 to +1.16 uA | ±1 uA (our own row) | signoff run, splitter_offset |
 | Modulator supply current, 1.8 V | 563.7 uA | | | at most 600 uA with the decimator | signoff run, supply (modulator_current) |
 | SNDR, -6 dBFS at 1953 Hz, 2,048 clocks, reltol 1e-4 | not finished | | | 60 dB target on transistors | hand run, make spectrum RECORD=2048 CYCLES=4 |
 | SNDR, -6 dBFS at 1221 Hz, 4,096 clocks, reltol 1e-4 | not run to its end | | | 60 dB target on transistors | hand run, make spectrum |
 
-The signoff run is of commit 19bdd63, the circuit of both spectrum runs. The clean-clone `.ci/run` of
-commit 1c247e1 (the same circuits, chop_swap at reltol 1e-4) ended SIGNOFF OPEN with the same figures
-except the chop_swap rows given above, in 43.6 minutes on 8 cores against the 30 minutes we allow
-it. The whole-modulator decks have taken about twice as long since the splitter's swap timing was
-added. The swap-loss growth, the swap-loss sign difference and the splitter's per-phase offset miss
-their rows, and stand in `signoff/pending` with the CI time, the transistor SNDR, the supply (which
-waits for the decimator's share) and the other open items: the model, the decimator and its flow,
-the layout and the datasheet are not built yet.
+The signoff run is the clean-clone `.ci/run` of commit 18e05c3, which ended SIGNOFF OPEN in 24.4
+minutes on 8 cores that it shared with the full spectrum run and two bench runs of a trial. The
+input splitter's matched units are now grouped into kit devices with m and mult, which leaves the
+circuit as it was at nominal and draws the same mismatch statistics, and takes the whole-modulator
+decks to about half their former time. The swap-loss growth, the swap-loss sign difference and the
+splitter's per-phase offset miss their rows, and stand in `signoff/pending` with the transistor SNDR,
+the supply (which waits for the decimator's share) and the other open items: the model, the
+decimator and its flow, the layout and the datasheet are not built yet.
 doc/results.rst holds the long runs, the offset budget line by line, each block's supply current and
 each bench's run time.
 
