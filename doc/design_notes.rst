@@ -238,6 +238,11 @@ and common-mode strings of eight lost 10 % of their current. A trial with narrow
 units of w = 5.3 l = 4.04 and wider common-mode units met both splitter rows, but at ss only at their
 limits (-1.00 uA, -71.2 dBc), left the input stage's cascode headroom below zero at ss and was not run
 through dc_conversion or dc_offset, so it is not in the circuit yet.
+Rerun on the grouped devices of commit 7a88f48 (hand runs, worktree trial, 30 samples), the same sizes
+gave -0.84 to +0.80 / -0.74 to +0.72 / -0.68 to +0.67 uA at ss / tt / ff and a swap second harmonic of
+-71.2 dBc at ss and -75.9 dBc at tt, while splitter_offset's own headroom at -20 uA and ss fell to
+-11.8 mV in the worst sample. It stays out of the circuit until the headroom is mended, since the
+spectrum run of this issue is on the present splitter.
 
 Headroom read on the new clamp and swap timing
 ----------------------------------------------
