@@ -229,9 +229,9 @@ Swap window
 -----------
 On branch window (commit 4c597d8), not yet on main, both cell sets' outputs wait on a dump node for
 the first 0.24 us of every clock (tt), timed by a 1 uA ramp on 0.4 pF from the rising clock, and
-reach the capacitors only once the sets have settled. In hand runs of chop_swap the loss's growth
-fell to 0.017 / 0.014 / -0.018 ns/uA at tt / ss / ff, the sign difference to 0.11 / 0.50 / 0.26 ns,
-and the loss itself from about 140 ns to 2.3 to 2.8 ns.
+reach the capacitors only once the sets have settled. In hand runs of chop_swap on that commit the
+loss's growth fell to 0.017 / 0.013 / -0.017 ns/uA at tt / ss / ff, the sign difference to
+0.11 / 0.43 / 0.27 ns, and the loss itself from about 140 ns to 2.3 to 2.8 ns.
 
 The window opens at every clock, so it scales the first integrator's input by the share of the clock
 it leaves: 0.755 / 0.727 / 0.770 at tt / ss / ff with the capacitors held (integrator_gain's new
@@ -241,9 +241,11 @@ from 74.5 to 64.7 um (44.6 to 33.7 pF a half), which puts the coefficient back o
 at tt, 3.7 % low at ss and 2.0 % high at ff. Left floating, the dump node wandered between 0.7 and
 1.2 V at tt, so a quarter-beta copy of the state transistor at 1 uA now holds it at 0.739 / 0.771 /
 0.705 V, near the states' balance. The trial draws 567.8 uA at tt (supply), and its integrator gain,
-gain bow, density and start-up stay as on main (hand runs at tt, and ss for the integrator benches).
-It waits for its 2,048-clock spectrum run (doc/results.rst), and chop_swap takes about 10 minutes a
-corner with it.
+gain bow, density and start-up stay as on main (hand runs at tt, and at ss and ff for the integrator
+benches), and dc_conversion reads 0.120 / 0.500 / 0.750 at tt. dc_offset ties the integrator's clock
+low, so its transient still reads the swaps without the window, and it was not rerun. The trial waits
+for its 2,048-clock spectrum run (doc/results.rst), and chop_swap takes about 10 minutes a corner
+with it.
 
 Splitter offset against its swap charge
 ---------------------------------------
