@@ -62,6 +62,24 @@ not told apart.
      - 1e-4
      - stopped unfinished
      - 121 min when stopped
+   * - 4
+     - N = 1, the splitter's units grouped (commit eb5eace, the circuit on main)
+     - 4,096
+     - 1e-4
+     - not finished
+     - over 237 min
+   * - 5
+     - the same circuit
+     - 2,048
+     - 1e-4
+     - not finished
+     - over 164 min
+   * - trial
+     - attempt 4's circuit with the swap window and the loop coefficient restored (commit 4c597d8, branch window)
+     - 2,048
+     - 1e-4
+     - not finished
+     - over 165 min
 
 The first-build rows are the runs behind the design review's findings C7 and C9. Attempt 1 misses the
 60 dB target and is the best transistor figure so far. Attempt 1 gained
@@ -105,7 +123,15 @@ a 1.5 ns swap difference makes, so 1e-4 is the tolerance of every spectrum run. 
 Attempt 3 was stopped by hand after 121 minutes of ngspice time, because the 2,048-clock run of the
 same circuit showed that it could not end before the working session did. It gave no figure.
 Attempt 2 had run for 197 minutes of ngspice time, against 100 for attempt 1, when these results were written,
-and had not finished. Both are slowed by the splitter's swap timing (see Run times).
+and had not finished. Both were slowed by the splitter's unit devices (see Run times).
+
+Attempts 4 and 5 and the window trial ran side by side on one thread each, from 08:25, 09:40 and
+09:38 UTC, while CI and the trial's bench runs shared the machine. A 20-clock profile at reltol 1e-4
+had predicted about 3.4 s a clock, so about four hours for the full record and two for 2,048 clocks,
+but when these results were written the 2,048-clock runs had gone for 164 minutes and the full run
+for 237 without finishing, so a run with the sine takes at least half as long again a clock as the
+profile's first 20 clocks. None had given a figure, and a run cut off by the end of the working session
+gives none.
 
 Three runs started on the trimmed cells with earlier versions of the two-path splitter, two with the
 chop at every clock and one with it held, were cut off unfinished, two by the end of a working session
