@@ -66,20 +66,20 @@ not told apart.
      - N = 1, the splitter's units grouped (commit eb5eace, the circuit on main)
      - 4,096
      - 1e-4
-     - not finished
-     - over 237 min
+     - 44.6 dB
+     - 307 min
    * - 5
      - the same circuit
      - 2,048
      - 1e-4
-     - not finished
-     - over 164 min
+     - 56.2 dB
+     - 170 min
    * - trial
      - attempt 4's circuit with the swap window and the loop coefficient restored (commit 4c597d8, branch window)
      - 2,048
      - 1e-4
-     - not finished
-     - over 165 min
+     - 51.1 dB
+     - 228 min
 
 The first-build rows are the runs behind the design review's findings C7 and C9. Attempt 1 misses the
 60 dB target and is the best transistor figure so far. Attempt 1 gained
@@ -126,12 +126,16 @@ Attempt 2 had run for 197 minutes of ngspice time, against 100 for attempt 1, wh
 and had not finished. Both were slowed by the splitter's unit devices (see Run times).
 
 Attempts 4 and 5 and the window trial ran side by side on one thread each, from 08:25, 09:40 and
-09:38 UTC, while CI and the trial's bench runs shared the machine. A 20-clock profile at reltol 1e-4
-had predicted about 3.4 s a clock, so about four hours for the full record and two for 2,048 clocks,
-but when these results were written the 2,048-clock runs had gone for 164 minutes and the full run
-for 237 without finishing, so a run with the sine takes at least half as long again a clock as the
-profile's first 20 clocks. None had given a figure, and a run cut off by the end of the working session
-gives none.
+09:38 UTC, while CI and the trial's bench runs shared the machine, and took 307, 170 and 228 minutes,
+about 4.4 to 6.5 s a clock against the 3.4 s of a 20-clock profile. Attempt 4 is the full record on the
+circuit on main and gives 44.6 dB. Its in-band floor has a median of about -58 dB a bin, and the
+second to fifth harmonic bins read -52 to -55 dBc, so distortion and a raised floor both miss the
+60 dB target. Attempt 5, on the same circuit at 2,048 clocks, gives 56.2 dB with a floor near -63 dB a
+bin. The two differ by 11.6 dB, far more than the estimator's spread, so the SNDR depends strongly on
+the record and tone, and the 2,048-clock figures cannot stand for the full record. The window trial
+gives 51.1 dB at 2,048 clocks, 5.1 dB below attempt 5, which is more than the spread at that length,
+so the swap window does not by itself raise the SNDR. The best transistor figure on the full record
+stays below 60 dB after the recorded attempts.
 
 Three runs started on the trimmed cells with earlier versions of the two-path splitter, two with the
 chop at every clock and one with it held, were cut off unfinished, two by the end of a working session
