@@ -243,9 +243,9 @@ at tt, 3.7 % low at ss and 2.0 % high at ff. Left floating, the dump node wander
 0.705 V, near the states' balance. The trial draws 567.8 uA at tt (supply), and its integrator gain,
 gain bow, density and start-up stay as on main (hand runs at tt, and at ss and ff for the integrator
 benches), and dc_conversion reads 0.120 / 0.500 / 0.750 at tt. dc_offset ties the integrator's clock
-low, so its transient still reads the swaps without the window, and it was not rerun. The trial waits
-for its 2,048-clock spectrum run (doc/results.rst), and chop_swap takes about 10 minutes a corner
-with it.
+low, so its transient still reads the swaps without the window, and it was not rerun. Its 2,048-clock
+spectrum run read 51.1 dB against 56.2 dB for the circuit on main (doc/results.rst), so it stays off
+main, and chop_swap takes about 10 minutes a corner with it.
 
 Splitter offset against its swap charge
 ---------------------------------------

@@ -82,7 +82,7 @@ not told apart.
      - 228 min
 
 The first-build rows are the runs behind the design review's findings C7 and C9. Attempt 1 misses the
-60 dB target and is the best transistor figure so far. Attempt 1 gained
+60 dB target. Attempt 1 gained
 about 10 dB from the chop at every clock alone. Its spectrum has a floor of about -55 to -64 dB a
 bin (relative to the tone) across the band, rising to about -47 dB a bin at 20 to 30 kHz, and no
 harmonic stands clear of the floor. The 1e-3 run of the same circuit reads 4.7 dB higher, which is
@@ -128,13 +128,14 @@ and had not finished. Both were slowed by the splitter's unit devices (see Run t
 Attempts 4 and 5 and the window trial ran side by side on one thread each, from 08:25, 09:40 and
 09:38 UTC, while CI and the trial's bench runs shared the machine, and took 307, 170 and 228 minutes,
 about 4.4 to 6.5 s a clock against the 3.4 s of a 20-clock profile. Attempt 4 is the full record on the
-circuit on main and gives 44.6 dB. Its in-band floor has a median of about -58 dB a bin, and the
-second to fifth harmonic bins read -52 to -55 dBc, so distortion and a raised floor both miss the
-60 dB target. Attempt 5, on the same circuit at 2,048 clocks, gives 56.2 dB with a floor near -63 dB a
+circuit on main and gives 44.6 dB. Read with a scratch script on the same spectrum, its in-band floor
+has a median of about -58 dB a bin, and the third to fifth harmonics (three bins each) read -53 to
+-55 dBc, a few dB above that floor, so distortion and a raised floor both miss the 60 dB target. The
+second harmonic shares bins with the tone's window lobe and was not read. Attempt 5, on the same circuit at 2,048 clocks, gives 56.2 dB with a floor near -63 dB a
 bin. The two differ by 11.6 dB, far more than the estimator's spread, so the SNDR depends strongly on
 the record and tone, and the 2,048-clock figures cannot stand for the full record. The window trial
 gives 51.1 dB at 2,048 clocks, 5.1 dB below attempt 5, which is more than the spread at that length,
-so the swap window does not by itself raise the SNDR. The best transistor figure on the full record
+so in this single pair of runs the swap window does not raise the SNDR. The best transistor figure on the full record
 stays below 60 dB after the recorded attempts.
 
 Three runs started on the trimmed cells with earlier versions of the two-path splitter, two with the

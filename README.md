@@ -44,8 +44,8 @@ estimated wire loads, simulated in ngspice with the kit's models. Each names the
 | Splitter swap second harmonic at -6 dBFS | -74.5 dBc | -74.7 dBc | -73.7 dBc | at most -71 dBc (our own row) | signoff run, splitter_swap |
 | Splitter offset in each chop phase, 3 sigma of 30 samples | -1.38 to +1.27 uA | -1.57 to +1.46 uA | -1.26 to +1.16 uA | ±1 uA (our own row) | signoff run, splitter_offset |
 | Modulator supply current, 1.8 V | 563.7 uA | | | at most 600 uA with the decimator | signoff run, supply (modulator_current) |
-| SNDR, -6 dBFS at 1953 Hz, 2,048 clocks, reltol 1e-4 | 56.2 dB (attempt 5) | | | 60 dB target on transistors | hand run, make spectrum RECORD=2048 CYCLES=4 |
-| SNDR, -6 dBFS at 1221 Hz, 4,096 clocks, reltol 1e-4 | 44.6 dB (attempt 4) | | | 60 dB target on transistors | hand run, make spectrum |
+| SNDR, -6 dBFS at 1953 Hz, 2,048 clocks, reltol 1e-4 | 56.2 dB (attempt 5) | | | 60 dB target on transistors | hand run, make spectrum RECORD=2048 CYCLES=4 on commit eb5eace |
+| SNDR, -6 dBFS at 1221 Hz, 4,096 clocks, reltol 1e-4 | 44.6 dB (attempt 4) | | | 60 dB target on transistors | hand run, make spectrum on commit eb5eace |
 
 The signoff run is the clean-clone `.ci/run` of commit 18e05c3, which ended SIGNOFF OPEN in 24.4
 minutes on 8 cores that it shared with the full spectrum run and two bench runs of a trial. The
