@@ -29,9 +29,11 @@ XMs6 s1n s1n dd_stage dd_stage sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 p
 XMs7 x2n s1n dd_stage dd_stage sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs8 x2p v1n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* second integrator, fixed sets
+* second integrator, chopped with the first
+* Fixed sets left their offset in D1, which the loop held off centre by up to 2 uA, and the first
+* integrator's finite gain passed on to the input. Errors of its swap are shaped by the first integrator.
 Xdac2 dd_dac vss bit bitn x2p x2n nb nc pb pc dac units=1
-Xint2 dd_int2 vss x2p x2n vss dd_int2 v2p v2n nb nc pb pc integrator cw=60 cl=60 i0w=4 ilw=11
+Xint2 dd_int2 vss x2p x2n chop chopb v2p v2n nb nc pb pc integrator cw=60 cl=60 i0w=4 ilw=11
 
 * quantizer
 XMq1 qp v2p vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ state transistor of the second integrator
