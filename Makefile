@@ -38,10 +38,11 @@ spectrum: deps
 mismatch_sine: deps
 	signoff sim signoff/long/long_runs.toml mismatch_sine --corner ss_n40C_1v62 --samples 5 --out build/mismatch_sine
 
-# the whole loop at 0 uA for 1,500 clocks from the static null's states, beside the static null
+# the whole loop at 0 uA for 1,500 clocks from the states of its static null, beside that null;
+# mismatch samples: make loop_offset SAMPLES=4
 loop_offset: deps
-	signoff sim signoff/kamber_loop.toml dc_offset --corner $(CORNER) --samples $(if $(filter-out 0,$(SAMPLES)),$(SAMPLES),4) \
-		--at loop_clocks=1500 --out build/loop_offset
+	signoff sim signoff/long/long_runs.toml loop_offset --corner $(CORNER) --samples $(SAMPLES) --seed $(SEED) \
+		--out build/loop_offset$(if $(filter-out 0,$(SAMPLES)),_samples)
 
 # one bench at one corner while working: make sim BENCH=dc_offset CORNER=ss_n40C_1v62
 sim: deps

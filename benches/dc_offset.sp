@@ -1,11 +1,14 @@
-kamber-loop input-referred offset of the input stage, first integrator and dac
+kamber-loop input-referred offset of the whole loop at its own null
 .include ../circuits/integrator.sp
-.param iin=0 vcm=0.73 chopv=0 bitv=0 chopswing=1 bitswing=1 chophold=0 bithold=0 transient=0
+.include ../circuits/modulator.sp
+.param step_input=3u step_d1=10m
+.csparam step_input={step_input}
+.csparam step_d1={step_d1}
 
 vdd vdd 0 {vdd}
 
 * sensor, 10 Megohm || 20 pF
-Isig 0 sen dc {iin}
+Isig 0 sen pwl(0 0 7u 0 7.001u {step_input} 8u {step_input} 8.001u 0)
 Rsig sen 0 10meg
 Csig sen 0 20p
 
@@ -13,86 +16,76 @@ Csig sen 0 20p
 Iref vdd ref dc 10u
 Rref vdd ref 10meg
 
+* loop filter in the modulator's order
+* The loop_offset command runs the whole modulator with these devices in the same order, so both
+* decks draw the same mismatch for them. Keep every transistor of the bench below Xint2.
 Xbias vdd 0 ref nb nc pb pc bias
-Xin vdd 0 sen chop xp xn fp fn nb nc pb pc input_stage
-Xdac vdd 0 bit bitn xp xn nb nc pb pc dac units=3
-Xint vdd 0 xp xn chop chopb v1p v1n nb nc pb pc integrator cw=74.5 cl=74.5 i0w=6 ilw=14
+Xin vdd 0 sen chop xp xn x2p x2n nb nc pb pc input_stage
+Xdac1 vdd 0 bit bitn xp xn nb nc pb pc dac units=3
+Xint1 vdd 0 xp xn chop chopb v1p v1n nb nc pb pc integrator cw=74.5 cl=74.5 i0w=6 ilw=14
+Xstage vdd 0 v1p v1n x2p x2n d1_stage
+Xdac2 vdd 0 bit bitn x2p x2n nb nc pb pc dac units=1
+Xint2 vdd 0 x2p x2n chop chopb v2p v2n nb nc pb pc integrator cw=60 cl=60 i0w=4 ilw=11
 
-* chop phase and dac state
-* Static levels for the sweeps. In the transient the chop toggles at every clock edge from 1 us and
-* the bit at every second edge, so the four states of chop and bit take one clock each in 4 us.
-* A swing of 0 holds that signal in the transient at its hold level, which separates the swaps from
-* the dac transitions.
-Vchop chopin 0 dc {((1-transient)*chopv+transient*chophold)*vdd} pulse({chophold*vdd} {(chophold+chopswing*(1-2*chophold))*vdd} 1u 1n 1n 0.999u 2u)
-Vbit bitin 0 dc {((1-transient)*bitv+transient*bithold)*vdd} pulse({bithold*vdd} {(bithold+bitswing*(1-2*bithold))*vdd} 1u 1n 1n 1.999u 4u)
-* share of the transient spent with chop high and with bit high, for the static prediction
-Vwchop wchop 0 {0.5*chopswing+(1-chopswing)*chophold}
-Vwbit wbit 0 {0.5*bitswing+(1-bitswing)*bithold}
+* differences held, common modes free
+* Each pair's common mode settles where its two capacitor currents cancel, as it does in the loop,
+* and the floating sources carry the differential current.
+Vd1 v1p v1n pwl(0 0 8u 0 8.001u {step_d1})
+Vd2 v2p v2n 0
+
+* chop and bit
+* Static at first, then the chop toggles at every edge from 1 us and the bit at every second one, so
+* the four states take one clock each from 2 us to 6 us. Both stay low from 6 us for the static steps
+* of the input (7 us) and of D1 (8 us).
+Vchop chopin 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0
++ 5u 0 5.001u {vdd} 6u {vdd} 6.001u 0)
+Vbit bitin 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0 5u 0 5.001u {vdd} 6u {vdd} 6.001u 0)
 Xchop1 chopin 0 0 vdd vdd chopb sky130_fd_sc_hd__inv_2
 Xchop2 chopb 0 0 vdd vdd chop sky130_fd_sc_hd__inv_2
 Xbit1 bitin 0 0 vdd vdd bitn sky130_fd_sc_hd__inv_2
 Xbit2 bitn 0 0 vdd vdd bit sky130_fd_sc_hd__inv_2
 
-* feed-forward pair into diodes standing for the second integrator's inputs
-XMfp fp fp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMfn fn fn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* capacitors held at one voltage, currents sensed
-Vcm cm 0 {vcm}
-Vhp cm v1p 0
-Vhn cm v1n 0
-
 .control
 option num_threads=1
-* Few points, because every point converges only through gmin stepping, and no more resets than needed.
-option itl1=500 itl2=200
+tran 10n 9u
+let first = i(vd1)
+let second = i(vd2)
 
-* common-mode balance at zero input, from a chord
-dc Vcm 0.7 0.8 0.1
-let total = i(vhp) + i(vhn)
-let vbal = 0.7 - total[0] * 0.1 / (total[1] - total[0])
-let vsup = v(vdd)[0]
-print vbal
-alterparam vcm=$&vbal
-reset
+* one whole period of the four states, and each chop phase's two clocks
+meas tran f1 avg first from=2u to=6u
+meas tran f2 avg second from=2u to=6u
+meas tran f1_low_a avg first from=2u to=3u
+meas tran f1_low_b avg first from=4u to=5u
+meas tran f1_high_a avg first from=3u to=4u
+meas tran f1_high_b avg first from=5u to=6u
+let common1 = (v(v1p) + v(v1n)) / 2
+let common2 = (v(v2p) + v(v2n)) / 2
+meas tran balance1 avg common1 from=2u to=6u
+meas tran balance2 avg common2 from=2u to=6u
 
-* differential current at zero input in the four states of chop and bit
-dc vbit 0 $&vsup $&vsup vchop 0 $&vsup $&vsup
-let diff = i(vhp) - i(vhn)
-let d00 = diff[0]
-let d01 = diff[1]
-let d10 = diff[2]
-let d11 = diff[3]
-set d00 = $&d00
-set d01 = $&d01
-set d10 = $&d10
-set d11 = $&d11
+* static steps, each read over the last 0.4 us of its clock
+meas tran f1_base avg first from=6.6u to=7u
+meas tran f2_base avg second from=6.6u to=7u
+meas tran f1_input avg first from=7.6u to=8u
+meas tran f2_input avg second from=7.6u to=8u
+meas tran f1_d1 avg first from=8.6u to=9u
+meas tran f2_d1 avg second from=8.6u to=9u
+let gain1 = (f1_input - f1_base) / step_input
+let gain2 = (f2_input - f2_base) / step_input
+let leak1 = (f1_d1 - f1_base) / step_d1
+let pull2 = (f2_d1 - f2_base) / step_d1
 
-* gain, then the null of each chop phase averaged over both dac states
-dc Isig -3u 3u 6u
-let diff = i(vhp) - i(vhn)
-let gain = (diff[1] - diff[0]) / 6u
-set gain = $&gain
-let offset_chop0 = -($d00 + $d01) / 2 / gain * 1e9
-let offset_chop1 = -($d10 + $d11) / 2 / gain * 1e9
-let offset_static = (offset_chop0 + offset_chop1) / 2
-print offset_chop0 offset_chop1 offset_static
-
-* swap settling, charge injection and dac transitions: the mean differential current over one
-* whole period of the four states, after one clock of settling
-alterparam transient=1
-reset
-tran 10n 6u
-let diff = i(vhp) - i(vhn)
-meas tran diff_mean avg diff from=2u to=6u
-let offset = -diff_mean / $gain * 1e9
-print offset
-
-* what the static currents of the states visited predict, so that the rest is dynamic
-let wchop = v(wchop)[0]
-let wbit = v(wbit)[0]
-let expected = (1 - wchop) * ((1 - wbit) * $d00 + wbit * $d01) + wchop * ((1 - wbit) * $d10 + wbit * $d11)
-let offset_dynamic = -(diff_mean - expected) / $gain * 1e9
-print offset_dynamic
+* the loop's own null
+* With the bit's density at one half, both integrators' mean differential currents vanish where
+* f + gain iin + (leak or pull) d1 = 0. The offset is what the loop reads at zero input, minus that input.
+let determinant = gain1 * pull2 - leak1 * gain2
+let null_input = (-f1 * pull2 + leak1 * f2) / determinant
+let null_d1 = (-gain1 * f2 + gain2 * f1) / determinant
+let offset = -null_input * 1e9
+let d1_null_mv = null_d1 * 1e3
+let offset_chop0 = (f1_low_a + f1_low_b) / 2 / gain1 * 1e9
+let offset_chop1 = (f1_high_a + f1_high_b) / 2 / gain1 * 1e9
+let offset_first = f1 / gain1 * 1e9
+print balance1 balance2 offset d1_null_mv offset_chop0 offset_chop1 offset_first
 .endc
 .end

@@ -6,7 +6,9 @@ They worked concrete cases through it by hand and with small Python models of th
 circuit was simulated in the review. A second review of the plan added cases S1 to S4. The first
 transistor build was then run outside CI at cases no bench names and read as netlists and waveforms,
 which gave C1 to C9. A review of the revised splitter and supply budget gave D1 to D4, and one of the
-chop at every clock, the linearity target and the tolerance rule gave E1 to E5. Each finding is listed
+chop at every clock, the linearity target and the tolerance rule gave E1 to E5. Runs of the second
+build with mismatch in the whole loop, and a review of the plan for the model and the layout, gave F1
+to F6. Each finding is listed
 with its failing case, its severity, the fix and the bench or run that covers it.
 
 .. list-table::
@@ -218,3 +220,47 @@ with its failing case, its severity, the fix and the bench or run that covers it
      - moderate
      - dc_conversion runs one job an input; each bench's time is recorded.
      - the run times in doc/results.rst
+   * - F1
+     - With mismatch, chop_swap stopped in 4 of 10 samples and read swap directions of -7.6 to +23 ns in
+       the rest, and integrator_linearity stopped in 8 of 10, because both measure against a balance
+       that holds only at nominal. A difference between the two cell sets is a gain that alternates at
+       half the clock: 5 ns of swap difference costs the ideal loop about 12 dB.
+     - serious
+     - Both benches find each sample's own balance in each chop phase, and rows of our own hold the
+       swap direction and each phase's tilt over 30 samples. The swap window, which cuts the loss and
+       so its mismatch, is judged against the plain swap on mismatch spectra.
+     - chop_swap and integrator_linearity with samples; make spectrum SAMPLES=2
+   * - F2
+     - A model built from cell step responses sees a constant swap loss only, which leaves it about
+       13 dB optimistic on the loss's growth, and misses the loop coefficient that the loss lowers.
+     - serious
+     - The model reads the loss against the previous integrand, both signs and directions, from
+       chop_swap at each corner.
+     - the model (not built yet)
+   * - F3
+     - The unchopped second integrator's offset holds D1 off centre (0.38 to 2.02 uA in three samples
+       at ss), where the first integrator's bow acts as a tilt and one first state falls to 1.85 uA.
+     - serious
+     - The second integrator's sets are chopped with the first.
+     - make mismatch_sine (mean D1 and the states of five samples at ss); dc_offset prints the held D1
+   * - F4
+     - dc_offset held only the first integrator at balance, so it could not see the second integrator's
+       offset reaching the input through the first one's finite gain; whole-loop runs read up to
+       -884 nA where dc_offset read -46 to +181 nA.
+     - serious
+     - dc_offset holds both integrators' differences with their common modes free and solves for the
+       input and D1 at which both mean differential currents vanish; the second integrator is chopped.
+     - dc_offset (offset, 30 samples, every corner); make loop_offset against whole-loop runs
+   * - F5
+     - The density row (0.02, about 0.8 uA at the input) and a single SNDR comparison cannot show that
+       the model follows the transistors to the 7 nA that 60 dB allows.
+     - serious
+     - The model's loop filter is driven by a transistor run's bitstream and input from its saved states,
+       and its states are compared clock by clock.
+     - the model (not built yet)
+   * - F6
+     - Tables from standalone cell benches do not add up to the integrator's leak and bow, because the
+       cells load each other.
+     - moderate
+     - Each integrator is fitted as a whole from its capacitor currents in both chop phases.
+     - the model (not built yet), held against integrator_gain and integrator_linearity

@@ -1,0 +1,46 @@
+kamber-loop whole-loop offset, the modulator at 0 uA started from the states of its static null
+.include ../circuits/integrator.sp
+.include ../circuits/modulator.sp
+.param iin=0 clocks=1500
+.csparam tstop={(clocks+1)*1u}
+
+vdd vdd 0 {vdd}
+
+* sensor, 10 Megohm || 20 pF
+Isig 0 sen dc {iin}
+Rsig sen 0 10meg
+Csig sen 0 20p
+
+* reference, 10 uA behind 10 Megohm
+Iref vdd ref dc 10u
+Rref vdd ref 10meg
+
+Xmod vdd 0 sen ref clk bs modulator
+Cbs bs 0 5f
+
+* clock through a kit buffer
+* Every transistor of the bench comes after the modulator, so the modulator's devices draw the same
+* mismatch as the same devices of dc_offset.
+Vclk clkin 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+Xclk clkin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
+
+* state probes, one state transistor on each capacitor
+Vu1p vdd du1p 0
+Vu1n vdd du1n 0
+Vu2p vdd du2p 0
+Vu2n vdd du2n 0
+XMu1p du1p xmod.v1p 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu1n du1n xmod.v1n 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu2p du2p xmod.v2p 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu2n du2n xmod.v2n 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* capacitors at the static null, written by the loop_offset command
+.ic v(xmod.v1p)=0.73 v(xmod.v1n)=0.73 v(xmod.v2p)=0.70 v(xmod.v2n)=0.70
+
+.control
+option num_threads=1
+save v(clk) v(bs) i(vu1p) i(vu1n) i(vu2p) i(vu2n)
+tran 20n $&tstop
+write loop_offset.raw
+.endc
+.end

@@ -1,0 +1,63 @@
+import numpy as np
+import pytest
+
+from kamberloop import loopoffset, sinefit
+
+
+def test_offset_from_a_stream_of_known_density():
+    # 0.505 of ones reads +200 nA on a 20 uA full scale
+    bits = np.zeros(2020, dtype=int)
+    bits[20:] = (np.arange(2000) % 200) < 101
+    assert loopoffset.loop_offset(bits) == pytest.approx(200e-9, rel=1e-6)
+    assert loopoffset.loop_offset(1 - bits) == pytest.approx(-200e-9, rel=1e-6)
+
+
+def test_short_stream_fails():
+    with pytest.raises(loopoffset.LoopOffsetError):
+        loopoffset.loop_offset(np.ones(50, dtype=int))
+
+
+def test_reads_the_null_run():
+    log = "balance1 = 7.2e-01\nbalance2 = 6.9e-01\nd1_null_mv = 2.0e+00\noffset = -5.5e+01\noffset = -4.0e+01\n"
+    null = loopoffset.printed(log, ("balance1", "balance2", "d1_null_mv", "offset"))
+    assert null["offset"] == pytest.approx(-40.0)
+    line = loopoffset.initial_states(null)
+    assert "v(xmod.v1p)=0.721000" in line and "v(xmod.v1n)=0.719000" in line
+    assert "v(xmod.v2p)=0.690000" in line
+
+
+@pytest.mark.parametrize("log", ["balance1 = 0.7\n", "balance1 = 0.7\nbalance2 = lots\n"])
+def test_missing_or_garbled_null_fails(log):
+    with pytest.raises(loopoffset.LoopOffsetError):
+        loopoffset.printed(log, ("balance1", "balance2"))
+
+
+def test_resolution_follows_the_first_state_change():
+    state = np.zeros(1021)
+    state[-1] = 1e-6
+    # 12 uA of error a uA of first state, spread over the 1,000 counted clocks
+    assert loopoffset.resolution(state) == pytest.approx(12e-9)
+
+
+def sine_stream(constant, amplitude, clocks=410, seed=5):
+    """A first-order modulator's bits for a sine plus a constant, as fractions of 20 uA."""
+    phase = 2 * np.pi * 5e3 * np.arange(clocks) / 1e6
+    signal = (constant + amplitude * np.sin(phase + 0.3)) / 20e-6
+    state, bits = np.random.default_rng(seed).uniform(-1, 1), []
+    for value in signal:
+        bit = int(state >= 0)
+        state += value - (2 * bit - 1)
+        bits.append(bit)
+    return np.array(bits)
+
+
+@pytest.mark.parametrize("constant", [300e-9, -900e-9])
+def test_fit_reads_constant_and_amplitude(constant):
+    found, amplitude = sinefit.fit(sine_stream(constant, 10e-6), sinefit.WARMUP)
+    assert found == pytest.approx(constant, abs=120e-9)
+    assert amplitude == pytest.approx(10e-6, rel=0.02)
+
+
+def test_fit_needs_two_periods():
+    with pytest.raises(ValueError):
+        sinefit.fit(np.ones(300, dtype=int), sinefit.WARMUP)
