@@ -37,9 +37,8 @@ XMu2n du2n xmod.v2n 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2
 
 .control
 option num_threads=1
-* Each cell set's clamp input node sc drops away from the supply once its limit sources saturate.
-save v(clk) v(bs) i(vu1p) i(vu1n) i(vu2p) i(vu2n) v(vdd)
-+ v(xmod.xint1.xa.sc) v(xmod.xint1.xb.sc) v(xmod.xint2.xa.sc) v(xmod.xint2.xb.sc)
+* Each cell set's clamped copy, to compare with the state it copies
+save v(clk) v(bs) v(xmod.chop) i(vu1p) i(vu1n) i(vu2p) i(vu2n) @m.xmod.xint1.xa.xmc4c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xmod.xint1.xb.xmc4c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xmod.xint2.xa.xmc4c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xmod.xint2.xb.xmc4c.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 20n $&tstop
 write mismatch_sine.raw
 .endc

@@ -61,3 +61,35 @@ def test_fit_reads_constant_and_amplitude(constant):
 def test_fit_needs_two_periods():
     with pytest.raises(ValueError):
         sinefit.fit(np.ones(300, dtype=int), sinefit.WARMUP)
+
+
+def clamp_run(limit, chop_first=True, clocks=40):
+    """A run whose + state ramps from 4 to 16 uA while the - state stays at 4 uA, copied through a
+    clamp at limit by both sets, which trade states with the chop at every clock."""
+    time = np.arange(0, clocks * 1e-6, 10e-9)
+    clock = np.where((time % 1e-6) < 0.5e-6, 1.8, 0.0)
+    chop = np.where(((time // 1e-6) % 2 == 0) == chop_first, 1.8, 0.0)
+    plus = 4e-6 + 12e-6 * time / time[-1]
+    minus = np.full_like(time, 4e-6)
+    high = chop > 0.9
+    copy_a = -np.minimum(np.where(high, minus, plus), limit)
+    copy_b = -np.minimum(np.where(high, plus, minus), limit)
+    run = {"time": time, "v(clk)": clock, "v(xmod.chop)": chop, "i(vu1p)": plus, "i(vu1n)": minus}
+    run[sinefit.COPY.format(number=1, cell_set="a")] = copy_a
+    run[sinefit.COPY.format(number=1, cell_set="b")] = copy_b
+    return run
+
+
+@pytest.mark.parametrize("chop_first", [True, False])
+def test_clamp_bend_seen_only_past_the_limit(chop_first):
+    free = sinefit.clamp_bend(sinefit.copy_ratios(clamp_run(20e-6, chop_first), 1.8, 1))
+    clamped = sinefit.clamp_bend(sinefit.copy_ratios(clamp_run(10e-6, chop_first), 1.8, 1))
+    assert free == pytest.approx(0, abs=1e-9)
+    assert clamped > sinefit.CLAMP_BEND
+
+
+def test_missing_copy_fails():
+    run = clamp_run(20e-6)
+    del run[sinefit.COPY.format(number=1, cell_set="b")]
+    with pytest.raises(ValueError):
+        sinefit.copy_ratios(run, 1.8, 1)
