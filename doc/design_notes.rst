@@ -290,3 +290,31 @@ units spread by 104 nA while the fingered devices spread by 77 nA, and splitter_
 estimate's spread of the units' figure. Two seeds of splitter_offset at tt on both netlists (30 samples
 each) read 0.586 and 0.435 uA on the units and 0.441 and 0.455 uA on the grouped devices, so the
 first seed's 0.59 uA was a high draw of the same statistics.
+
+Offset bench blind to the second integrator
+-------------------------------------------
+dc_offset held the first integrator's capacitors at balance with no second integrator, so it could
+not see the second integrator's offset, which the loop nulls by holding D1 off centre and which the
+first integrator's finite gain then refers to the input. It read -46 to +181 nA at ss while whole-loop
+runs with mismatch read up to -884 nA. The second integrator is now chopped with the first, and the
+bench holds both integrators, the D1 stage and both dac pairs. It holds only each pair's difference,
+with a floating source, so each common mode settles where its capacitor currents cancel, as in the
+loop. From one transient it takes the mean differential currents over the four states of chop and bit
+and their steps with the input and with D1, and solves for the input and D1 at which both vanish.
+
+Offset bench slowed by separate analyses
+----------------------------------------
+The first whole-loop offset deck found the common-mode balance from a chord, then took the four
+states and the two steps as separate ``dc`` sweeps. Each ``dc`` command starts from a fresh operating
+point, every point needed gmin stepping, and a run took 160 s at tt, about 240 core-minutes for the
+90 runs of CI. With the common modes left free no chord is needed, and the steps are read from the
+end of the same transient, which brought a run to 50 s.
+
+Mismatch draws shared between two decks
+---------------------------------------
+A sample's mismatch follows the order in which its deck instantiates devices. To check dc_offset's
+null against a free-running loop of the same sample, dc_offset instantiates the loop's blocks in the
+modulator's order with every other transistor below them, and the loop_offset deck places its clock
+buffer and state probes after the modulator. Node voltages of the input stage and of both
+integrators' reference sources at the first operating point then agree between the two decks to all
+printed digits (two samples at tt, hand run).
