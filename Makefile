@@ -6,6 +6,8 @@ RECORD ?= 4096
 CYCLES ?= 5
 SAMPLES ?= 0
 SEED ?= 0
+# ngspice runs at a time in the crossing and recovery targets
+JOBS ?= 2
 
 # Python packages live in a virtual environment under build/, because a distribution's own python3
 # refuses a system-wide pip install. Its bin/ comes first on PATH, so the benches' python3 is its own.
@@ -13,7 +15,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all deps convert spectrum mismatch_sine loop_offset test unit signoff sim clean
+.PHONY: all deps convert spectrum mismatch_sine loop_offset crossings recovery test unit signoff sim clean
 
 all: unit
 
@@ -42,6 +44,22 @@ mismatch_sine: deps
 loop_offset: deps
 	signoff sim signoff/kamber_loop.toml dc_offset --corner $(CORNER) --samples $(if $(filter-out 0,$(SAMPLES)),$(SAMPLES),4) \
 		--at loop_clocks=1500 --out build/loop_offset
+
+# each block's shortest bench once at the four crossings of process, temperature and supply;
+# a crossing that fails does not stop the others
+CROSSING_BENCHES := geometric_mean_sweep buffered_diode_loop squarer_divider_loop comparator_step comparator_loop \
+	splitter_offset integrator_gain dc_density startup
+CROSSINGS := ss_cold=ss_n40C_1v62 ff_hot_1v62=ff_085C_1v98,vdd=1.62 ss_hot_1v62=ss_n40C_1v62,temp=85 \
+	ff_cold_1v98=ff_085C_1v98,temp=-40
+crossings: deps
+	@mkdir -p build/crossings; status=0; for crossing in $(CROSSINGS); do \
+		name=$${crossing%%=*}; rest=$${crossing#*=}; corner=$${rest%%,*}; \
+		at=$$(case $$rest in *,*) echo "--at $${rest#*,}";; esac); \
+		echo "crossing $$name: --corner $$corner $$at"; \
+		signoff sim signoff/kamber_loop.toml $(CROSSING_BENCHES) --corner $$corner $$at --samples 0 \
+			-j $(JOBS) --out build/crossings/$$name >build/crossings/$$name.log 2>&1 || status=1; \
+		cat build/crossings/$$name.log; \
+	done; exit $$status
 
 # one bench at one corner while working: make sim BENCH=dc_offset CORNER=ss_n40C_1v62
 sim: deps
