@@ -61,6 +61,19 @@ crossings: deps
 		cat build/crossings/$$name.log; \
 	done; exit $$status
 
+# the whole modulator after +-19 uA DC, a 20 us clock stop, a +25 uA step back to zero and a 20 us loss of
+# the reference, at typical and slow hot at 1.62 V, then +19 uA with three mismatch samples at typical
+RECOVERY_RUNS := tt=tt_027C_1v80,0,1,2,3,4,5 ss_hot_1v62=ss_n40C_1v62,0,1,2,3,4,5,temp=85 tt_samples=tt_027C_1v80,3,1
+recovery: deps
+	@mkdir -p build/recovery; status=0; for runs in $(RECOVERY_RUNS); do \
+		name=$${runs%%=*}; set -- $$(echo $${runs#*=} | tr , ' '); corner=$$1; samples=$$2; shift 2; \
+		cases=; at=; for word; do case $$word in *=*) at="--at $$word";; *) cases=$${cases:+$$cases,}$$word;; esac; done; \
+		echo "recovery $$name: --corner $$corner --samples $$samples --at case=$$cases $$at"; \
+		signoff sim signoff/long/long_runs.toml recovery --corner $$corner --samples $$samples --at case=$$cases $$at \
+			-j $(JOBS) --out build/recovery/$$name >build/recovery/$$name.log 2>&1 || status=1; \
+		cat build/recovery/$$name.log; \
+	done; exit $$status
+
 # one bench at one corner while working: make sim BENCH=dc_offset CORNER=ss_n40C_1v62
 sim: deps
 	signoff sim signoff/kamber_loop.toml $(BENCH) --corner $(CORNER)
