@@ -15,7 +15,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all deps convert spectrum mismatch_sine loop_offset crossings recovery test unit signoff sim clean
+.PHONY: all deps convert spectrum mismatch_sine loop_offset crossings recovery clamps test unit signoff sim clean
 
 all: unit
 
@@ -73,6 +73,12 @@ recovery: deps
 			-j $(JOBS) --out build/recovery/$$name >build/recovery/$$name.log 2>&1 || status=1; \
 		cat build/recovery/$$name.log; \
 	done; exit $$status
+
+# the discharge clamps' limits against the squarer/divider's largest output, every process corner at
+# -40, 27 and 85 C and 1.62, 1.8 and 1.98 V
+clamps: deps
+	signoff sim signoff/long/long_runs.toml clamp_limits --schematic --corner tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98 \
+		--at temp=-40,27,85 --at vdd=1.62,1.8,1.98 -j $(JOBS) --out build/clamps
 
 # one bench at one corner while working: make sim BENCH=dc_offset CORNER=ss_n40C_1v62
 sim: deps
