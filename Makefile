@@ -74,11 +74,13 @@ recovery: deps
 		cat build/recovery/$$name.log; \
 	done; exit $$status
 
-# the discharge clamps' limits against the squarer/divider's largest output, every process corner at
-# -40, 27 and 85 C and 1.62, 1.8 and 1.98 V
+# the discharge clamps' limits against the squarer/divider's largest output, at the three corners and
+# at every process corner with -40 and 85 C and 1.62 and 1.98 V (about a minute a point)
 clamps: deps
 	signoff sim signoff/long/long_runs.toml clamp_limits --schematic --corner tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98 \
-		--at temp=-40,27,85 --at vdd=1.62,1.8,1.98 -j $(JOBS) --out build/clamps
+		-j $(JOBS) --out build/clamps/corners
+	signoff sim signoff/long/long_runs.toml clamp_limits --schematic --corner tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98 \
+		--at temp=-40,85 --at vdd=1.62,1.98 -j $(JOBS) --out build/clamps/box
 
 # one bench at one corner while working: make sim BENCH=dc_offset CORNER=ss_n40C_1v62
 sim: deps

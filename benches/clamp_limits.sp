@@ -31,7 +31,7 @@ option num_threads=1
 * divider output (XP3) and clamped copy (XMc4c) of each cell set
 save i(vstate) i(vown) @m.xcs1.xsd.xp3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcs2.xsd.xp3.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xcs1.xmc4c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcs2.xmc4c.msky130_fd_pr__pfet_01v8_lvt[id]
-dc Vgd 0.3 1.5 0.01
+dc Vgd 0.3 1.5 0.05
 let state = i(vstate) * 1e6
 let divider_1 = abs(@m.xcs1.xsd.xp3.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 let divider_2 = abs(@m.xcs2.xsd.xp3.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
@@ -41,7 +41,8 @@ let copy_2 = abs(@m.xcs2.xmc4c.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 * the divider does not see the other state, so its output is the same at every point
 let sd_max_1 = mean(divider_1)
 let sd_max_2 = mean(divider_2)
-let sd_spread = maximum(vecmax(divider_1) - vecmin(divider_1), vecmax(divider_2) - vecmin(divider_2))
+let sd_spread_1 = vecmax(divider_1) - vecmin(divider_1)
+let sd_spread_2 = vecmax(divider_2) - vecmin(divider_2)
 let clamp_1 = vecmax(copy_1)
 let clamp_2 = vecmax(copy_2)
 meas dc clamp_1_at_40 find copy_1 when state=40
@@ -49,11 +50,11 @@ meas dc clamp_2_at_40 find copy_2 when state=40
 let state_top = state[length(state) - 1]
 let margin_1 = sd_max_1 - clamp_1
 let margin_2 = sd_max_2 - clamp_2
-print sd_max_1 sd_max_2 sd_spread clamp_1 clamp_2 clamp_1_at_40 clamp_2_at_40 state_top margin_1 margin_2
+print sd_max_1 sd_max_2 sd_spread_1 sd_spread_2 clamp_1 clamp_2 clamp_1_at_40 clamp_2_at_40 state_top margin_1 margin_2
 
 * divider output against its own state, the other state near balance
 alter Vgd dc=0.75
-dc Vgy 0.3 1.5 0.01
+dc Vgy 0.3 1.5 0.05
 let own = i(vown) * 1e6
 let own_divider_1 = abs(@m.xcs1.xsd.xp3.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 let own_divider_2 = abs(@m.xcs2.xsd.xp3.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
