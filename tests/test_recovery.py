@@ -91,15 +91,23 @@ def figure(lines, name):
     return float(matches[0].split("=")[1]) if matches else None
 
 
-def test_raw_file_after_an_event(tmp_path):
+@pytest.mark.parametrize("states", [(4e-6, 9e-6, 3e-6, 2e-6), (9e-6, 4e-6, 2e-6, 3e-6)])
+def test_raw_file_after_an_event(tmp_path, states):
     bits = np.concatenate((modulate(0.5, 40), np.zeros(20, dtype=int), modulate(0.5, 160)))
-    write(tmp_path / "recovery.raw", recovery_run(bits, 40.2e-6, 10e-6, states=(4e-6, 9e-6, 3e-6, 2e-6)))
+    write(tmp_path / "recovery.raw", recovery_run(bits, 40.2e-6, 10e-6, states=states))
     lines = recovery.measure(tmp_path / "recovery.raw", 1.8)
     assert figure(lines, "event_clock") == 40
     assert figure(lines, "density_target") == pytest.approx(0.75)
     assert 12 <= figure(lines, "recovery_clocks") <= 25
     assert figure(lines, "state_max") == pytest.approx(9.0)
     assert figure(lines, "u2_max") == pytest.approx(3.0)
+
+
+def test_negative_input_sets_a_low_target(tmp_path):
+    write(tmp_path / "recovery.raw", recovery_run(modulate(-0.5, 160), 0.0, -10e-6))
+    lines = recovery.measure(tmp_path / "recovery.raw", 1.8)
+    assert figure(lines, "density_target") == pytest.approx(0.25)
+    assert figure(lines, "recovery_clocks") <= 4
 
 
 def test_raw_file_that_never_recovers(tmp_path):
