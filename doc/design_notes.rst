@@ -318,3 +318,19 @@ modulator's order with every other transistor below them, and the loop_offset de
 buffer and state probes after the modulator. Node voltages of the input stage and of both
 integrators' reference sources at the first operating point then agree between the two decks to all
 printed digits (two samples at tt, hand run).
+
+D1 stage cutting off the second integrator after an overload
+------------------------------------------------------------
+In make recovery a 20 us clock stop latched the modulator at slow, hot and 1.62 V, and at tt the clock
+stop and a +25 uA step back to zero did not settle within 160 clocks. During the overload D1 runs to
+42 to 47 uA. The first integrator's smaller half holds against its 12 uA clamp as intended, but the D1
+stage passes 0.2 D1, about 9 uA, to the second integrator, three times its 3 uA input common mode, so
+one x2 input falls to zero. That half's squarer/divider then has no input, its state collapses to
+0.01 to 0.1 uA and the other half runs to 50 to 85 uA, and D1 comes back at only about 0.3 uA a clock.
+The clamps cannot help, because the lost term is the input, not a state copy (make clamps puts every
+clamp at least 23.7 uA below the squarer/divider's largest output). Near full scale the second
+integrator's states also run past its clamp: at -19 uA DC they reach 40 to 59 uA and the bitstream
+has not settled after 160 clocks. The fix is not built yet: a limit of about 2.5 uA on each D1-stage
+copy (above the 1.2 uA that -6 dBFS takes, and checked at +-19 uA DC), and the overload detector that
+the plan calls for past 200 clocks, triggered by a state comparator, since a correct stream at
++-19 uA holds runs of up to about 80 equal bits.
