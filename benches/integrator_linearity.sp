@@ -1,6 +1,6 @@
 kamber-loop integrator gain against its own state, both integrators, capacitors held
 .include ../circuits/integrator.sp
-.param chopv=0
+.param chopv=0 short=0
 
 vdd vdd 0 {vdd}
 
@@ -25,6 +25,9 @@ Rx2p vdd x2p 10meg
 Ix2n vdd x2n dc 3u
 Rx2n vdd x2n 10meg
 Id2 x2n x2p dc 0
+
+* mode flag, short = 1 for the sampled rows' three-point sweep
+Vshort short 0 dc {short}
 
 Xint1 vdd 0 x1p x1n chop chopb v1p v1n nb nc pb pc integrator cw=74.5 cl=74.5 i0w=6 ilw=14
 Xint2 vdd 0 x2p x2n 0 vdd v2p v2n nb nc pb pc integrator cw=60 cl=60 i0w=4 ilw=11
@@ -76,10 +79,24 @@ XM d gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.5
 .control
 option num_threads=1
 
+* The short sweep (mismatch samples) takes one tolerance, the first integrator's common mode from a
+* narrower fine sweep, the second one's at a fixed hold, and states at D = 0 and +-3 uA only.
+let isshort = @vshort[dc]
+set isshort = $&isshort
+if $isshort > 0.5
+  set passes = ( 1 )
+  set points = ( 0 6 -6 )
+  set span = 0.01
+else
+  set passes = ( 1 2 )
+  set points = ( 0 1 2 3 4 5 6 -1 -2 -3 -4 -5 -6 )
+  set span = 0.02
+end
+
 * The gain is the change of gm+ iC+ - gm- iC- (C du+/dt - C du-/dt) between x+ - x- = +d and -d,
 * with d = 3 uA in the first integrator and 1 uA in the second, the parts of a 20 uA integrand.
 * Each figure is taken at two tolerances, and their largest change is printed as the resolution.
-foreach pass 1 2
+foreach pass $passes
   foreach phase 0 1
     alterparam chopv=$phase
     reset
@@ -93,22 +110,27 @@ foreach pass 1 2
     dc Vc1 0.6 0.85 0.05
     let total = i(vo1p) + i(vo1n)
     meas dc balance1 when total=0
-    let low = balance1 - 0.02
-    let high = balance1 + 0.02
+    let low = balance1 - $span
+    let high = balance1 + $span
     dc Vc1 $&low $&high 0.01
     let total = i(vo1p) + i(vo1n)
     meas dc balance1 when total=0
     set balance1 = $&balance1
     if $phase = 0
-      dc Vc2 0.55 0.85 0.05
-      let total = i(vo2p) + i(vo2n)
-      meas dc balance2 when total=0
-      let low = balance2 - 0.02
-      let high = balance2 + 0.02
-      dc Vc2 $&low $&high 0.01
-      let total = i(vo2p) + i(vo2n)
-      meas dc balance2 when total=0
-      set balance2 = $&balance2
+      set balance2 = 0.7
+    end
+    if $phase = 0
+      if $isshort < 0.5
+        dc Vc2 0.55 0.85 0.05
+        let total = i(vo2p) + i(vo2n)
+        meas dc balance2 when total=0
+        let low = balance2 - 0.02
+        let high = balance2 + 0.02
+        dc Vc2 $&low $&high 0.01
+        let total = i(vo2p) + i(vo2n)
+        meas dc balance2 when total=0
+        set balance2 = $&balance2
+      end
     end
     alter vc1 dc = $balance1
     alter vc2 dc = $balance2
@@ -121,7 +143,8 @@ foreach pass 1 2
     * walk out from D = 0 in each direction, each hold guessed from the last point's state and gm
     * The states are read back rather than servoed, because a servo on the probes pushed every
     * operating point into source stepping, at 4 s a point.
-    foreach n 0 1 2 3 4 5 6 -1 -2 -3 -4 -5 -6
+    set negative = 0
+    foreach n $points
       if $n = 0
         set o1p = 0
         set o1n = 0
@@ -136,7 +159,14 @@ foreach pass 1 2
         set g2p = 1
         set g2n = 1
       end
-      if $n = -1
+      set restart = 0
+      if $n < 0
+        if $negative = 0
+          set restart = 1
+          set negative = 1
+        end
+      end
+      if $restart = 1
         set o1p = $zero_o1p
         set o1n = $zero_o1n
         set o2p = $zero_o2p
@@ -165,14 +195,32 @@ foreach pass 1 2
       alter vo2p dc = $o2p
       alter vo2n dc = $o2n
 
-      alter id1 dc = 1.5u
+      * A mismatch sample's chop phase is offset by up to about 1.4 uA at x1, so at D = 0 we first find
+      * the x1+ - x1- that nulls the gm-weighted capacitor current, and take every gain around it.
+      if $n = 0
+        alter id1 dc = 1.5u
+        op
+        let null_plus = (i(v.xq1pu.vi) - i(v.xq1pd.vi)) * i(vo1p) - (i(v.xq1nu.vi) - i(v.xq1nd.vi)) * i(vo1n)
+        set null_plus = $&null_plus
+        alter id1 dc = -1.5u
+        op
+        let null_minus = (i(v.xq1pu.vi) - i(v.xq1pd.vi)) * i(vo1p) - (i(v.xq1nu.vi) - i(v.xq1nd.vi)) * i(vo1n)
+        let null1 = -1.5u * ($null_plus + null_minus) / ($null_plus - null_minus)
+        let above1 = null1 + 1.5u
+        let below1 = null1 - 1.5u
+        set null1 = $&null1
+        set above1 = $&above1
+        set below1 = $&below1
+      end
+
+      alter id1 dc = $above1
       alter id2 dc = 0.5u
       op
       set plus = $curplot
-      alter id1 dc = -1.5u
+      alter id1 dc = $below1
       alter id2 dc = -0.5u
       op
-      alter id1 dc = 0
+      alter id1 dc = $null1
       alter id2 dc = 0
 
       let u1p = i(v.xq1p.vi)
@@ -234,11 +282,14 @@ foreach pass 1 2
     let centre = mean(state1)
     let slope = mean((state1 - centre) * (norm - mean(norm))) / mean((state1 - centre)^2)
     let tilt = slope * (vecmax(state1) - vecmin(state1)) * 100
+    let null_input = $null1 / 0.075 * 1e9
     if $phase = 0
       set phase0 = $curplot
       set tilt_phase0 = $&tilt
+      set null_phase0 = $&null_input
     else
       set tilt_phase1 = $&tilt
+      set null_phase1 = $&null_input
     end
   end
 
@@ -261,16 +312,22 @@ foreach pass 1 2
   end
 end
 
+* each phase's null, referred to the sensor through x1 = 4 uA +- 0.075 e
 let gain_tilt_1_phase0 = $tilt_phase0
 let gain_tilt_1_phase1 = $tilt_phase1
-let changes = vector(4)
-let changes[0] = abs(gain_tilt_1 - {$coarse}.gain_tilt_1)
-let changes[1] = abs(gain_bow_1 - {$coarse}.gain_bow_1)
-let changes[2] = abs(gain_tilt_2 - {$coarse}.gain_tilt_2)
-let changes[3] = abs(gain_bow_2 - {$coarse}.gain_bow_2)
-let gain_resolution = vecmax(changes)
+let gain_null_phase0 = $null_phase0
+let gain_null_phase1 = $null_phase1
 print gain_tilt_1 gain_bow_1 gain_tilt_2 gain_bow_2
-print gain_tilt_1_phase0 gain_tilt_1_phase1 gain_resolution
+print gain_tilt_1_phase0 gain_tilt_1_phase1 gain_null_phase0 gain_null_phase1
+if $isshort < 0.5
+  let changes = vector(4)
+  let changes[0] = abs(gain_tilt_1 - {$coarse}.gain_tilt_1)
+  let changes[1] = abs(gain_bow_1 - {$coarse}.gain_bow_1)
+  let changes[2] = abs(gain_tilt_2 - {$coarse}.gain_tilt_2)
+  let changes[3] = abs(gain_bow_2 - {$coarse}.gain_bow_2)
+  let gain_resolution = vecmax(changes)
+  print gain_resolution
+end
 let state_1 = {$phase0}.state1 * 1e6
 let state_2 = {$phase0}.state2 * 1e6
 print state_1 norm1 state_2 norm2

@@ -5,6 +5,10 @@ once with it held (held.raw), and reads the states u+ and u- through a state tra
 v1n. Over each clock the difference of the two runs' D = u+ - u- changes by what the swap at the
 clock's starting edge cost, since the dac transitions are the same in both runs. In ns of the held
 run's slope at the end of the previous clock, the part that follows the integrand is the loss.
+The held run is fed its own phase's null, so that a mismatch sample's offset does not drive it away.
+
+The deck's short stimulus (v(short) high) gives 11 clocks at a 20 uA integrand, enough for the loss
+and its direction difference only.
 
 Run in the bench's run folder: python3 -m kamberloop.swap
 """
@@ -25,6 +29,7 @@ SETTLE = 300e-9
 LEVEL_TOLERANCE = 0.5e-6
 MEAN_SIZE = 20.0
 SIZE_RANGE = 30.0
+SHORT_EDGES = 8
 
 
 class SwapError(ValueError):
@@ -159,6 +164,52 @@ def figures(records):
     }
 
 
+def short_figures(records):
+    """Loss at the short stimulus's single integrand size and its direction difference, in ns.
+
+    Each edge's change is fitted as -slope * (loss + direction * turn / 2) + share * D + charge
+    + step * turn / 2, with turn = +1 for a rising chop. With one size the sign and growth terms fall
+    into the charge. The step takes what follows the chop phase and not the slope: the per-phase
+    offset that the swap run keeps and the held run does not, and the loss of that offset's share of
+    the integrand.
+    """
+    if len(records) < SHORT_EDGES:
+        raise SwapError(f"only {len(records)} usable swaps, {SHORT_EDGES} are needed")
+    _, _, integrand, direction, state, slope, _, change = (np.array(column, dtype=float)
+                                                          for column in zip(*records))
+    for name, mask in (("rising", direction > 0), ("falling", direction < 0)):
+        for sign, label in ((1, "positive"), (-1, "negative")):
+            if np.sum(mask & (np.sign(integrand) == sign)) < 2:
+                raise SwapError(f"fewer than two swaps with a {name} chop after a {label} integrand")
+
+    half_direction = direction / 2
+    design = np.column_stack([-slope, -slope * half_direction, state, np.ones_like(slope), half_direction])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise SwapError("the swaps do not separate the loss, its direction, the state share and the charges")
+    fit, *_ = np.linalg.lstsq(design, change, rcond=None)
+    residual = change - design @ fit
+    degrees = len(change) - design.shape[1]
+    covariance = np.linalg.inv(design.T @ design) * np.sum(np.square(residual)) / degrees
+    error = np.sqrt(np.diag(covariance))
+    rate = np.mean(np.abs(slope) / np.abs(integrand))
+    return {
+        "swap_loss": fit[0] * 1e9,
+        "swap_loss_direction": fit[1] * 1e9,
+        "swap_state": fit[2] * 100,
+        "swap_residual": float(np.sqrt(np.mean(np.square(residual)))) / (rate * MEAN_SIZE * 1e-6) * 1e9,
+        "swap_resolution": max(error[0], error[1]) * 1e9,
+        "swap_edges": len(records),
+    }
+
+
+def is_short(swap, held):
+    """True for the deck's short stimulus. Both runs must carry the same mode."""
+    modes = [float(np.median(vector(run, "v(short)"))) > 0.5 for run in (swap, held)]
+    if modes[0] != modes[1]:
+        raise SwapError("the swap and held runs used different stimuli")
+    return modes[0]
+
+
 def resolution(loss, growth, direction, sign):
     """Largest standard error of the four loss figures (s), the growth's (s/uA) taken across the
     30 uA between the smallest and largest integrands."""
@@ -182,8 +233,9 @@ def main():
     except (KeyError, ValueError):
         raise SystemExit("SIGNOFF_VDD is not set to a number") from None
     try:
-        records = edges(rawfile.read(folder / "swap.raw"), rawfile.read(folder / "held.raw"), vdd)
-        values = figures(records)
+        swap, held = rawfile.read(folder / "swap.raw"), rawfile.read(folder / "held.raw")
+        records = edges(swap, held, vdd)
+        values = short_figures(records) if is_short(swap, held) else figures(records)
     except (OSError, ValueError, np.linalg.LinAlgError) as error:
         raise SystemExit(f"chop_swap: {error}") from None
     write_table(records, folder / "swap_edges.csv")

@@ -13,24 +13,26 @@ COMMON = 4.4e-6
 # the chop_swap deck's stimulus: sensor level and dac bit of each clock
 BLOCKS = ((0, "1010" + "10100101"), (15, "0" + "1111111111110110"), (-15, "1" + "0001000000001000"),
           (5, "1" + "0101101101101011"), (-5, "0" + "0101001001001010"))
+SHORT = ((0, "00110110001"),)
 
 
-def stimulus():
+def stimulus(blocks):
     levels, bits = [], []
-    for level, pattern in BLOCKS:
+    for level, pattern in blocks:
         levels += [level * 1e-6] * len(pattern)
         bits += [int(bit) for bit in pattern]
     return np.array(levels), np.array(bits)
 
 
 def runs(loss=120e-9, growth=0.7e-9, direction=0.0, sign=0.0, share=0.0, charge=0.0, splitter=0.0,
-         leak=0.0, noise=0.0, step=5e-9):
+         leak=0.0, noise=0.0, offset=0.0, step=5e-9, blocks=BLOCKS):
     """Held and swap runs of an ideal integrator. At each edge the swap run loses
     (loss + growth (|e| - 20 uA) + direction/2 + sign/2) times the previous slope, and gains share * D,
     leak * (D_swap - D_held), charge, splitter times the sensor current's integral over a clock, and a
-    seeded error of noise rms."""
+    seeded error of noise rms. The swap run also keeps a per-phase offset of -offset with the chop low
+    and +offset with it high, which the held run's null takes away, and loses the offset's share too."""
     generator = np.random.default_rng(7)
-    levels, bits = stimulus()
+    levels, bits = stimulus(blocks)
     integrand = levels - np.where(bits == 1, 20e-6, -20e-6)
     count = len(levels)
     time = np.arange(0, (count + 1) * PERIOD + step / 2, step)
@@ -45,11 +47,12 @@ def runs(loss=120e-9, growth=0.7e-9, direction=0.0, sign=0.0, share=0.0, charge=
         state = held_state[start - 1] + total
         size = abs(integrand[edge - 1]) * 1e6
         turn = 1 if edge % 2 else -1
+        before = offset * turn
         lost = (loss + growth * (size - 20) + direction * turn / 2
-                + sign * np.sign(integrand[edge - 1]) / 2) * RATE * integrand[edge - 1]
+                + sign * np.sign(integrand[edge - 1]) / 2) * RATE * (integrand[edge - 1] - before)
         level = levels[min(edge, count - 1)]
         added = (-lost + share * state + leak * total + charge + splitter * RATE * PERIOD * level
-                 + noise * generator.standard_normal())
+                 + RATE * PERIOD * offset * turn * (edge < count) + noise * generator.standard_normal())
         total += added
         ramp = np.clip((time - at) / 100e-9, 0, 1)
         error += np.where(time >= at, ramp, 0) * added
@@ -63,8 +66,9 @@ def runs(loss=120e-9, growth=0.7e-9, direction=0.0, sign=0.0, share=0.0, charge=
     current = levels[clock] + 0.05e-6
     held_plus, held_minus = pair(held_state)
     swap_plus, swap_minus = pair(held_state + error)
+    mode = np.full_like(time, VDD if blocks is SHORT else 0.0) / VDD
     common = {"v(v1p)": np.zeros_like(time), "v(v1n)": np.zeros_like(time), "v(bit)": bit_level,
-              "i(vsen)": current}
+              "i(vsen)": current, "v(short)": mode}
     held = {"time": time, "i(vu1p)": held_plus, "i(vu1n)": held_minus, "v(chop)": np.zeros_like(time), **common}
     swapped = {"time": time, "i(vu1p)": swap_plus, "i(vu1n)": swap_minus, "v(chop)": chop_level, **common}
     return swapped, held
@@ -178,3 +182,60 @@ def test_main_without_the_held_run_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(SystemExit):
         swap.main()
+
+
+@pytest.mark.parametrize("direction", [3e-9, -3e-9, 0.0])
+def test_short_stimulus_reads_the_direction(direction):
+    swapped, held = runs(loss=130e-9, growth=0.0, direction=direction, share=0.02, charge=1e-9, blocks=SHORT)
+    assert swap.is_short(swapped, held)
+    values = swap.short_figures(swap.edges(swapped, held, VDD))
+    assert values["swap_loss_direction"] == pytest.approx(direction * 1e9, abs=0.2)
+    assert values["swap_loss"] == pytest.approx(130, abs=1)
+    assert values["swap_state"] == pytest.approx(2.0, abs=0.1)
+
+
+@pytest.mark.parametrize("offset", [19e-6, -19e-6])
+def test_per_phase_offset_does_not_read_as_direction(offset):
+    short = swap.short_figures(swap.edges(*runs(growth=0.0, direction=2e-9, share=0.02, offset=offset,
+                                                blocks=SHORT), VDD))
+    assert short["swap_loss_direction"] == pytest.approx(2.0, abs=0.2)
+    full = swap.figures(swap.edges(*runs(growth=0.0, direction=2e-9, share=0.02, offset=offset), VDD))
+    assert full["swap_loss_direction"] == pytest.approx(2.0, abs=0.3)
+
+
+def test_short_stimulus_in_the_full_fit_fails():
+    with pytest.raises(swap.SwapError):
+        swap.figures(swap.edges(*runs(blocks=SHORT), VDD))
+
+
+def test_too_few_short_swaps_fail():
+    records = swap.edges(*runs(blocks=SHORT), VDD)
+    with pytest.raises(swap.SwapError):
+        swap.short_figures(records[:-1])
+
+
+def test_runs_of_different_stimuli_fail():
+    swapped, held = runs(blocks=SHORT)
+    held["v(short)"] = np.zeros_like(held["v(short)"])
+    with pytest.raises(swap.SwapError):
+        swap.is_short(swapped, held)
+
+
+def test_missing_mode_fails():
+    swapped, held = runs()
+    del held["v(short)"]
+    with pytest.raises(swap.SwapError):
+        swap.is_short(swapped, held)
+
+
+def test_main_reads_a_short_run(tmp_path, monkeypatch, capsys):
+    swapped, held = runs(loss=110e-9, growth=0.0, direction=-2e-9, noise=0.2e-9, blocks=SHORT)
+    write(tmp_path / "swap.raw", swapped)
+    write(tmp_path / "held.raw", held)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    swap.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["swap_loss_direction"]) == pytest.approx(-2, abs=0.5)
+    assert "swap_loss_slope" not in printed
+    assert 0 < float(printed["swap_resolution"]) < 1
