@@ -86,7 +86,7 @@ set isshort = $&isshort
 if $isshort > 0.5
   set passes = ( 1 )
   set points = ( 0 6 -6 )
-  set span = 0.01
+  set span = 0.015
 else
   set passes = ( 1 2 )
   set points = ( 0 1 2 3 4 5 6 -1 -2 -3 -4 -5 -6 )
