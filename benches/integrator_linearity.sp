@@ -1,6 +1,6 @@
 kamber-loop integrator gain against its own state, both integrators, capacitors held
 .include ../circuits/integrator.sp
-.param chopv=0 short=0
+.param short=0 settle=4u
 
 vdd vdd 0 {vdd}
 
@@ -10,7 +10,7 @@ Rref vdd ref 10meg
 Xbias vdd 0 ref nb nc pb pc bias
 
 * chop phase of the first integrator, static
-Vchop chopin 0 dc {chopv*vdd}
+Vchop chopin 0 dc 0
 Xchop1 chopin 0 0 vdd vdd chopb sky130_fd_sc_hd__inv_2
 Xchop2 chopb 0 0 vdd vdd chop sky130_fd_sc_hd__inv_2
 
@@ -26,8 +26,10 @@ Ix2n vdd x2n dc 3u
 Rx2n vdd x2n 10meg
 Id2 x2n x2p dc 0
 
-* mode flag, short = 1 for the sampled rows' three-point sweep
+* mode flag, short = 1 for the sampled rows' three-point sweep, and the length of each static step
+* At 4 us a step the figures matched those at 8 us within 1e-5 %, where 0.5 us left a tilt of 0.03 %.
 Vshort short 0 dc {short}
+Vsettle settle 0 dc {settle}
 
 Xint1 vdd 0 x1p x1n chop chopb v1p v1n nb nc pb pc integrator cw=74.5 cl=74.5 i0w=6 ilw=14
 Xint2 vdd 0 x2p x2n 0 vdd v2p v2n nb nc pb pc integrator cw=60 cl=60 i0w=4 ilw=11
@@ -79,70 +81,121 @@ XM d gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.5
 .control
 option num_threads=1
 
-* The short sweep (mismatch samples) takes one tolerance, the first integrator's common mode from a
-* narrower fine sweep, the second one's at a fixed hold, and states at D = 0 and +-3 uA only.
+* Every point is read at the end of a static step of one transient, which is stopped, altered and
+* resumed. Separate operating points of this deck each needed gmin stepping, at 2 to 4 s a point.
+* Gear integration, because the trapezoidal rule rings without decay in the current of a capacitor
+* held by an ideal source once that source steps.
 let isshort = @vshort[dc]
 set isshort = $&isshort
+let supply = @vdd[dc]
+set supply = $&supply
+let hold = @vsettle[dc]
+set hold = $&hold
 if $isshort > 0.5
   set passes = ( 1 )
   set points = ( 0 6 -6 )
-  set span = 0.015
 else
   set passes = ( 1 2 )
   set points = ( 0 1 2 3 4 5 6 -1 -2 -3 -4 -5 -6 )
-  set span = 0.02
 end
+let length = (2 * (6 + 2 * $#points) + 2) * hold
+let tmax = hold / 10
+set length = $&length
+set tmax = $&tmax
+save i(vo1p) i(vo1n) i(vo2p) i(vo2n)
+save i(v.xq1p.vi) i(v.xq1pu.vi) i(v.xq1pd.vi) i(v.xq1n.vi) i(v.xq1nu.vi) i(v.xq1nd.vi)
+save i(v.xq2p.vi) i(v.xq2pu.vi) i(v.xq2pd.vi) i(v.xq2n.vi) i(v.xq2nu.vi) i(v.xq2nd.vi)
 
 * The gain is the change of gm+ iC+ - gm- iC- (C du+/dt - C du-/dt) between x+ - x- = +d and -d,
 * with d = 3 uA in the first integrator and 1 uA in the second, the parts of a 20 uA integrand.
 * Each figure is taken at two tolerances, and their largest change is printed as the resolution.
 foreach pass $passes
-  foreach phase 0 1
-    alterparam chopv=$phase
-    reset
-    if $pass = 1
-      option reltol=1e-4 abstol=1e-13 vntol=1e-7
-    else
-      option reltol=1e-5 abstol=1e-14 vntol=1e-8
-    end
+  if $pass = 1
+    option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear
+  else
+    option reltol=1e-5 abstol=1e-14 vntol=1e-8 method=gear
+  end
+  delete all
+  alter vchop dc = 0
+  alter vc1 dc = 0.725
+  alter vc2 dc = 0.7
+  alter vo1p dc = 0
+  alter vo1n dc = 0
+  alter vo2p dc = 0
+  alter vo2n dc = 0
+  alter id1 dc = 0
+  alter id2 dc = 0
+  let clock = hold
+  set until = $&clock
+  stop when time = $until
+  tran 1n $length 0 $tmax
+  set first = 1
+  set balance1 = 0.725
+  set balance2 = 0.7
 
-    * common-mode balances, where iC+ + iC- = 0 at D = 0 and x+ = x-, coarse then fine
-    dc Vc1 0.6 0.85 0.05
-    let total = i(vo1p) + i(vo1n)
-    meas dc balance1 when total=0
-    let low = balance1 - $span
-    let high = balance1 + $span
-    dc Vc1 $&low $&high 0.01
-    let total = i(vo1p) + i(vo1n)
-    meas dc balance1 when total=0
-    set balance1 = $&balance1
-    if $phase = 0
-      set balance2 = 0.7
+  foreach phase 0 1
+    if $phase = 1
+      alter vchop dc = $supply
     end
-    if $phase = 0
-      if $isshort < 0.5
-        dc Vc2 0.55 0.85 0.05
-        let total = i(vo2p) + i(vo2n)
-        meas dc balance2 when total=0
-        let low = balance2 - 0.02
-        let high = balance2 + 0.02
-        dc Vc2 $&low $&high 0.01
-        let total = i(vo2p) + i(vo2n)
-        meas dc balance2 when total=0
-        set balance2 = $&balance2
+    alter vo1p dc = 0
+    alter vo1n dc = 0
+    alter vo2p dc = 0
+    alter vo2n dc = 0
+    alter id1 dc = 0
+    alter id2 dc = 0
+
+    * common-mode balances, where iC+ + iC- = 0 at D = 0 and x+ = x-, by secant steps from 10 mV
+    * either side of a guess
+    let level1 = vector(3)
+    let level2 = vector(3)
+    let total1 = vector(3)
+    let total2 = vector(3)
+    let level1[0] = $balance1 - 0.01
+    let level1[1] = $balance1 + 0.01
+    let level2[0] = $balance2 - 0.01
+    let level2[1] = $balance2 + 0.01
+    foreach k 0 1 2
+      if $k = 2
+        let level1[2] = level1[1] - total1[1] * (level1[1] - level1[0]) / (total1[1] - total1[0])
+        let level2[2] = level2[1] - total2[1] * (level2[1] - level2[0]) / (total2[1] - total2[0])
       end
+      let value = level1[$k]
+      alter vc1 dc = $&value
+      if $phase = 0
+        let value = level2[$k]
+        alter vc2 dc = $&value
+      end
+      if $first = 0
+        let clock = clock + hold
+        set until = $&clock
+        stop when time = $until
+        resume
+      end
+      set first = 0
+      let last = length(time) - 1
+      let total1[$k] = i(vo1p)[last] + i(vo1n)[last]
+      let total2[$k] = i(vo2p)[last] + i(vo2n)[last]
+    end
+    let value = level1[2] - total1[2] * (level1[2] - level1[1]) / (total1[2] - total1[1])
+    set balance1 = $&value
+    if $phase = 0
+      let value = level2[2] - total2[2] * (level2[2] - level2[1]) / (total2[2] - total2[1])
+      set balance2 = $&value
     end
     alter vc1 dc = $balance1
     alter vc2 dc = $balance2
-    op
-    let ub1 = (i(v.xq1p.vi) + i(v.xq1n.vi)) / 2
-    let ub2 = (i(v.xq2p.vi) + i(v.xq2n.vi)) / 2
+    let clock = clock + hold
+    set until = $&clock
+    stop when time = $until
+    resume
+    let last = length(time) - 1
+    let ub1 = (i(v.xq1p.vi)[last] + i(v.xq1n.vi)[last]) / 2
+    let ub2 = (i(v.xq2p.vi)[last] + i(v.xq2n.vi)[last]) / 2
     set ub1 = $&ub1
     set ub2 = $&ub2
 
-    * walk out from D = 0 in each direction, each hold guessed from the last point's state and gm
-    * The states are read back rather than servoed, because a servo on the probes pushed every
-    * operating point into source stepping, at 4 s a point.
+    * walk out from D = 0 in each direction, each hold set from the last point's state and gm by the
+    * square law, u = k (v - vt)^2
     set negative = 0
     foreach n $points
       if $n = 0
@@ -150,14 +203,22 @@ foreach pass $passes
         set o1n = 0
         set o2p = 0
         set o2n = 0
-        set u1p = $ub1
-        set u1n = $ub1
-        set u2p = $ub2
-        set u2n = $ub2
-        set g1p = 1
-        set g1n = 1
-        set g2p = 1
-        set g2n = 1
+        let u1p = i(v.xq1p.vi)[last]
+        let u1n = i(v.xq1n.vi)[last]
+        let u2p = i(v.xq2p.vi)[last]
+        let u2n = i(v.xq2n.vi)[last]
+        let g1p = (i(v.xq1pu.vi)[last] - i(v.xq1pd.vi)[last]) / 4m
+        let g1n = (i(v.xq1nu.vi)[last] - i(v.xq1nd.vi)[last]) / 4m
+        let g2p = (i(v.xq2pu.vi)[last] - i(v.xq2pd.vi)[last]) / 4m
+        let g2n = (i(v.xq2nu.vi)[last] - i(v.xq2nd.vi)[last]) / 4m
+        set u1p = $&u1p
+        set u1n = $&u1n
+        set u2p = $&u2p
+        set u2n = $&u2n
+        set g1p = $&g1p
+        set g1n = $&g1n
+        set g2p = $&g2p
+        set g2n = $&g2n
       end
       set restart = 0
       if $n < 0
@@ -181,11 +242,15 @@ foreach pass $passes
         set g2n = $zero_g2n
       end
       let target = 0.5e-6 * ($n)
-      let o1p = ($o1p) + (sqrt(($ub1)^2 + target^2/4) + target/2 - ($u1p)) / ($g1p)
-      let o1n = ($o1n) + (sqrt(($ub1)^2 + target^2/4) - target/2 - ($u1n)) / ($g1n)
+      let want = sqrt(($ub1)^2 + target^2/4) + target/2
+      let o1p = ($o1p) + 2 * ($u1p) / ($g1p) * (sqrt(want / ($u1p)) - 1)
+      let want = sqrt(($ub1)^2 + target^2/4) - target/2
+      let o1n = ($o1n) + 2 * ($u1n) / ($g1n) * (sqrt(want / ($u1n)) - 1)
       let target = 0.5e-6 * ($n) / 1.5
-      let o2p = ($o2p) + (sqrt(($ub2)^2 + target^2/4) + target/2 - ($u2p)) / ($g2p)
-      let o2n = ($o2n) + (sqrt(($ub2)^2 + target^2/4) - target/2 - ($u2n)) / ($g2n)
+      let want = sqrt(($ub2)^2 + target^2/4) + target/2
+      let o2p = ($o2p) + 2 * ($u2p) / ($g2p) * (sqrt(want / ($u2p)) - 1)
+      let want = sqrt(($ub2)^2 + target^2/4) - target/2
+      let o2n = ($o2n) + 2 * ($u2n) / ($g2n) * (sqrt(want / ($u2n)) - 1)
       set o1p = $&o1p
       set o1n = $&o1n
       set o2p = $&o2p
@@ -199,13 +264,20 @@ foreach pass $passes
       * the x1+ - x1- that nulls the gm-weighted capacitor current, and take every gain around it.
       if $n = 0
         alter id1 dc = 1.5u
-        op
-        let null_plus = (i(v.xq1pu.vi) - i(v.xq1pd.vi)) * i(vo1p) - (i(v.xq1nu.vi) - i(v.xq1nd.vi)) * i(vo1n)
-        set null_plus = $&null_plus
+        let clock = clock + hold
+        set until = $&clock
+        stop when time = $until
+        resume
+        let last = length(time) - 1
+        let null_plus = (i(v.xq1pu.vi)[last] - i(v.xq1pd.vi)[last]) * i(vo1p)[last] - (i(v.xq1nu.vi)[last] - i(v.xq1nd.vi)[last]) * i(vo1n)[last]
         alter id1 dc = -1.5u
-        op
-        let null_minus = (i(v.xq1pu.vi) - i(v.xq1pd.vi)) * i(vo1p) - (i(v.xq1nu.vi) - i(v.xq1nd.vi)) * i(vo1n)
-        let null1 = -1.5u * ($null_plus + null_minus) / ($null_plus - null_minus)
+        let clock = clock + hold
+        set until = $&clock
+        stop when time = $until
+        resume
+        let last = length(time) - 1
+        let null_minus = (i(v.xq1pu.vi)[last] - i(v.xq1pd.vi)[last]) * i(vo1p)[last] - (i(v.xq1nu.vi)[last] - i(v.xq1nd.vi)[last]) * i(vo1n)[last]
+        let null1 = -1.5u * (null_plus + null_minus) / (null_plus - null_minus)
         let above1 = null1 + 1.5u
         let below1 = null1 - 1.5u
         set null1 = $&null1
@@ -215,35 +287,45 @@ foreach pass $passes
 
       alter id1 dc = $above1
       alter id2 dc = 0.5u
-      op
-      set plus = $curplot
+      let clock = clock + hold
+      set until = $&clock
+      stop when time = $until
+      resume
+      let last = length(time) - 1
+      let plus1p = i(vo1p)[last]
+      let plus1n = i(vo1n)[last]
+      let plus2p = i(vo2p)[last]
+      let plus2n = i(vo2n)[last]
       alter id1 dc = $below1
       alter id2 dc = -0.5u
-      op
-      alter id1 dc = $null1
-      alter id2 dc = 0
+      let clock = clock + hold
+      set until = $&clock
+      stop when time = $until
+      resume
+      let last = length(time) - 1
 
-      let u1p = i(v.xq1p.vi)
-      let u1n = i(v.xq1n.vi)
-      let u2p = i(v.xq2p.vi)
-      let u2n = i(v.xq2n.vi)
-      let g1p = (i(v.xq1pu.vi) - i(v.xq1pd.vi)) / 4m
-      let g1n = (i(v.xq1nu.vi) - i(v.xq1nd.vi)) / 4m
-      let g2p = (i(v.xq2pu.vi) - i(v.xq2pd.vi)) / 4m
-      let g2n = (i(v.xq2nu.vi) - i(v.xq2nd.vi)) / 4m
-      let gain1 = g1p * ({$plus}.i(vo1p) - i(vo1p)) - g1n * ({$plus}.i(vo1n) - i(vo1n))
-      let gain2 = g2p * ({$plus}.i(vo2p) - i(vo2p)) - g2n * ({$plus}.i(vo2n) - i(vo2n))
+      let u1p = i(v.xq1p.vi)[last]
+      let u1n = i(v.xq1n.vi)[last]
+      let u2p = i(v.xq2p.vi)[last]
+      let u2n = i(v.xq2n.vi)[last]
+      let g1p = (i(v.xq1pu.vi)[last] - i(v.xq1pd.vi)[last]) / 4m
+      let g1n = (i(v.xq1nu.vi)[last] - i(v.xq1nd.vi)[last]) / 4m
+      let g2p = (i(v.xq2pu.vi)[last] - i(v.xq2pd.vi)[last]) / 4m
+      let g2n = (i(v.xq2nu.vi)[last] - i(v.xq2nd.vi)[last]) / 4m
+      let gain1 = g1p * (plus1p - i(vo1p)[last]) - g1n * (plus1n - i(vo1n)[last])
+      let gain2 = g2p * (plus2p - i(vo2p)[last]) - g2n * (plus2n - i(vo2n)[last])
       let state1 = u1p - u1n
       let state2 = u2p - u2n
       if $n = 0
-        set zero = $curplot
+        let zero_gain1 = gain1
+        let zero_gain2 = gain2
         set list1 = "(0)"
         set list2 = "(0)"
         set states1 = "($&state1)"
         set states2 = "($&state2)"
       else
-        let change1 = gain1 / {$zero}.gain1 - 1
-        let change2 = gain2 / {$zero}.gain2 - 1
+        let change1 = gain1 / zero_gain1 - 1
+        let change2 = gain2 / zero_gain2 - 1
         set list1 = ( $list1 "($&change1)" )
         set list2 = ( $list2 "($&change2)" )
         set states1 = ( $states1 "($&state1)" )
@@ -273,39 +355,42 @@ foreach pass $passes
       end
     end
 
-    * gains as changes from their value at D = 0
-    compose gain1 values $list1
-    compose gain2 values $list2
-    compose state1 values $states1
-    compose state2 values $states2
-    let norm = 1 + gain1
-    let centre = mean(state1)
-    let slope = mean((state1 - centre) * (norm - mean(norm))) / mean((state1 - centre)^2)
-    let tilt = slope * (vecmax(state1) - vecmin(state1)) * 100
+    * gains as changes from their value at D = 0, the tilt across the -6 dBFS span of D1 (6 uA)
+    compose gain1_$phase values $list1
+    compose gain2_$phase values $list2
+    compose state1_$phase values $states1
+    compose state2_$phase values $states2
+    let norm = 1 + gain1_$phase
+    let states = state1_$phase
+    let centre = mean(states)
+    let slope = mean((states - centre) * (norm - mean(norm))) / mean((states - centre)^2)
+    let tilt = slope * 6e-6 * 100
     let null_input = $null1 / 0.075 * 1e9
     if $phase = 0
-      set phase0 = $curplot
       set tilt_phase0 = $&tilt
       set null_phase0 = $&null_input
+      set balance_phase0 = $balance1
     else
       set tilt_phase1 = $&tilt
       set null_phase1 = $&null_input
     end
   end
+  set balance1 = $balance_phase0
 
-  * best straight lines through the gains normalised at D = 0, the first over both phases
+  * best straight lines through the gains normalised at D = 0, the first over both phases, across
+  * the -6 dBFS spans (6 uA of D1, 4 uA of D2)
   * With no mismatch the halves are mirror images, so the gain is even in D and its tilt reads zero.
-  let norm1 = 1 + (gain1 + {$phase0}.gain1) / 2
-  let states = (state1 + {$phase0}.state1) / 2
+  let norm1 = 1 + (gain1_0 + gain1_1) / 2
+  let states = (state1_0 + state1_1) / 2
   let centre = mean(states)
   let slope = mean((states - centre) * (norm1 - mean(norm1))) / mean((states - centre)^2)
-  let gain_tilt_1 = slope * (vecmax(states) - vecmin(states)) * 100
+  let gain_tilt_1 = slope * 6e-6 * 100
   let gain_bow_1 = vecmax(abs(norm1 - mean(norm1) - slope * (states - centre))) * 100
-  let states = {$phase0}.state2
-  let norm2 = 1 + {$phase0}.gain2
+  let states = state2_0
+  let norm2 = 1 + gain2_0
   let centre = mean(states)
   let slope = mean((states - centre) * (norm2 - mean(norm2))) / mean((states - centre)^2)
-  let gain_tilt_2 = slope * (vecmax(states) - vecmin(states)) * 100
+  let gain_tilt_2 = slope * 4e-6 * 100
   let gain_bow_2 = vecmax(abs(norm2 - mean(norm2) - slope * (states - centre))) * 100
   if $pass = 1
     set coarse = $curplot
@@ -328,8 +413,14 @@ if $isshort < 0.5
   let gain_resolution = vecmax(changes)
   print gain_resolution
 end
-let state_1 = {$phase0}.state1 * 1e6
-let state_2 = {$phase0}.state2 * 1e6
+
+* the gains against the states, in a plot of their own rather than against the transient's time
+set walk = $curplot
+setplot new
+let state_1 = {$walk}.state1_0 * 1e6
+let norm1 = {$walk}.norm1
+let state_2 = {$walk}.state2_0 * 1e6
+let norm2 = {$walk}.norm2
 print state_1 norm1 state_2 norm2
 .endc
 .end
