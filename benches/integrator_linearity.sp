@@ -50,28 +50,23 @@ Vc2 c2 0 dc 0.7
 Vo2p v2p c2 dc 0
 Vo2n v2n c2 dc 0
 
-* state probes at each hold and 2 mV either side of it, drains at the cells' own drain level
+* state probes at each hold, drains at the cells' own drain level
+* Each probe's gate steps 2 mV up and then down in the last 400 ns of every static step, and the
+* probe's gm comes from those two readings. Separate probes 2 mV apart would differ by their own
+* mismatch, several mV in a sample, which swamps the 4 mV between them.
 Vdrain drain 0 dc {vdd-0.75}
-Vg1pu g1pu v1p dc 2m
-Vg1pd v1p g1pd dc 2m
-Vg1nu g1nu v1n dc 2m
-Vg1nd v1n g1nd dc 2m
-Vg2pu g2pu v2p dc 2m
-Vg2pd v2p g2pd dc 2m
-Vg2nu g2nu v2n dc 2m
-Vg2nd v2n g2nd dc 2m
-Xq1p drain v1p stateprobe
-Xq1pu drain g1pu stateprobe
-Xq1pd drain g1pd stateprobe
-Xq1n drain v1n stateprobe
-Xq1nu drain g1nu stateprobe
-Xq1nd drain g1nd stateprobe
-Xq2p drain v2p stateprobe
-Xq2pu drain g2pu stateprobe
-Xq2pd drain g2pd stateprobe
-Xq2n drain v2n stateprobe
-Xq2nu drain g2nu stateprobe
-Xq2nd drain g2nd stateprobe
+Vg1p g1p v1p dc 0 pwl(0 0 {settle-400n} 0 {settle-399n} 2m {settle-300n} 2m {settle-299n} -2m
++ {settle-200n} -2m {settle-199n} 0 {settle} 0) r=0
+Vg1n g1n v1n dc 0 pwl(0 0 {settle-400n} 0 {settle-399n} 2m {settle-300n} 2m {settle-299n} -2m
++ {settle-200n} -2m {settle-199n} 0 {settle} 0) r=0
+Vg2p g2p v2p dc 0 pwl(0 0 {settle-400n} 0 {settle-399n} 2m {settle-300n} 2m {settle-299n} -2m
++ {settle-200n} -2m {settle-199n} 0 {settle} 0) r=0
+Vg2n g2n v2n dc 0 pwl(0 0 {settle-400n} 0 {settle-399n} 2m {settle-300n} 2m {settle-299n} -2m
++ {settle-200n} -2m {settle-199n} 0 {settle} 0) r=0
+Xq1p drain g1p stateprobe
+Xq1n drain g1n stateprobe
+Xq2p drain g2p stateprobe
+Xq2n drain g2n stateprobe
 
 .subckt stateprobe drain gate
 Vi drain d 0
@@ -103,8 +98,7 @@ let tmax = hold / 10
 set length = $&length
 set tmax = $&tmax
 save i(vo1p) i(vo1n) i(vo2p) i(vo2n)
-save i(v.xq1p.vi) i(v.xq1pu.vi) i(v.xq1pd.vi) i(v.xq1n.vi) i(v.xq1nu.vi) i(v.xq1nd.vi)
-save i(v.xq2p.vi) i(v.xq2pu.vi) i(v.xq2pd.vi) i(v.xq2n.vi) i(v.xq2nu.vi) i(v.xq2nd.vi)
+save i(v.xq1p.vi) i(v.xq1n.vi) i(v.xq2p.vi) i(v.xq2n.vi)
 
 * The gain is the change of gm+ iC+ - gm- iC- (C du+/dt - C du-/dt) between x+ - x- = +d and -d,
 * with d = 3 uA in the first integrator and 1 uA in the second, the parts of a 20 uA integrand.
@@ -207,10 +201,22 @@ foreach pass $passes
         let u1n = i(v.xq1n.vi)[last]
         let u2p = i(v.xq2p.vi)[last]
         let u2n = i(v.xq2n.vi)[last]
-        let g1p = (i(v.xq1pu.vi)[last] - i(v.xq1pd.vi)[last]) / 4m
-        let g1n = (i(v.xq1nu.vi)[last] - i(v.xq1nd.vi)[last]) / 4m
-        let g2p = (i(v.xq2pu.vi)[last] - i(v.xq2pd.vi)[last]) / 4m
-        let g2n = (i(v.xq2nu.vi)[last] - i(v.xq2nd.vi)[last]) / 4m
+        let upat = clock - 350n
+        let downat = clock - 250n
+        set upat = $&upat
+        set downat = $&downat
+        meas tran up1p find i(v.xq1p.vi) at=$upat
+        meas tran down1p find i(v.xq1p.vi) at=$downat
+        meas tran up1n find i(v.xq1n.vi) at=$upat
+        meas tran down1n find i(v.xq1n.vi) at=$downat
+        meas tran up2p find i(v.xq2p.vi) at=$upat
+        meas tran down2p find i(v.xq2p.vi) at=$downat
+        meas tran up2n find i(v.xq2n.vi) at=$upat
+        meas tran down2n find i(v.xq2n.vi) at=$downat
+        let g1p = (up1p - down1p) / 4m
+        let g1n = (up1n - down1n) / 4m
+        let g2p = (up2p - down2p) / 4m
+        let g2n = (up2n - down2n) / 4m
         set u1p = $&u1p
         set u1n = $&u1n
         set u2p = $&u2p
@@ -269,14 +275,30 @@ foreach pass $passes
         stop when time = $until
         resume
         let last = length(time) - 1
-        let null_plus = (i(v.xq1pu.vi)[last] - i(v.xq1pd.vi)[last]) * i(vo1p)[last] - (i(v.xq1nu.vi)[last] - i(v.xq1nd.vi)[last]) * i(vo1n)[last]
+        let upat = clock - 350n
+        let downat = clock - 250n
+        set upat = $&upat
+        set downat = $&downat
+        meas tran up1p find i(v.xq1p.vi) at=$upat
+        meas tran down1p find i(v.xq1p.vi) at=$downat
+        meas tran up1n find i(v.xq1n.vi) at=$upat
+        meas tran down1n find i(v.xq1n.vi) at=$downat
+        let null_plus = (up1p - down1p) * i(vo1p)[last] - (up1n - down1n) * i(vo1n)[last]
         alter id1 dc = -1.5u
         let clock = clock + hold
         set until = $&clock
         stop when time = $until
         resume
         let last = length(time) - 1
-        let null_minus = (i(v.xq1pu.vi)[last] - i(v.xq1pd.vi)[last]) * i(vo1p)[last] - (i(v.xq1nu.vi)[last] - i(v.xq1nd.vi)[last]) * i(vo1n)[last]
+        let upat = clock - 350n
+        let downat = clock - 250n
+        set upat = $&upat
+        set downat = $&downat
+        meas tran up1p find i(v.xq1p.vi) at=$upat
+        meas tran down1p find i(v.xq1p.vi) at=$downat
+        meas tran up1n find i(v.xq1n.vi) at=$upat
+        meas tran down1n find i(v.xq1n.vi) at=$downat
+        let null_minus = (up1p - down1p) * i(vo1p)[last] - (up1n - down1n) * i(vo1n)[last]
         let null1 = -1.5u * (null_plus + null_minus) / (null_plus - null_minus)
         let above1 = null1 + 1.5u
         let below1 = null1 - 1.5u
@@ -308,10 +330,22 @@ foreach pass $passes
       let u1n = i(v.xq1n.vi)[last]
       let u2p = i(v.xq2p.vi)[last]
       let u2n = i(v.xq2n.vi)[last]
-      let g1p = (i(v.xq1pu.vi)[last] - i(v.xq1pd.vi)[last]) / 4m
-      let g1n = (i(v.xq1nu.vi)[last] - i(v.xq1nd.vi)[last]) / 4m
-      let g2p = (i(v.xq2pu.vi)[last] - i(v.xq2pd.vi)[last]) / 4m
-      let g2n = (i(v.xq2nu.vi)[last] - i(v.xq2nd.vi)[last]) / 4m
+      let upat = clock - 350n
+      let downat = clock - 250n
+      set upat = $&upat
+      set downat = $&downat
+      meas tran up1p find i(v.xq1p.vi) at=$upat
+      meas tran down1p find i(v.xq1p.vi) at=$downat
+      meas tran up1n find i(v.xq1n.vi) at=$upat
+      meas tran down1n find i(v.xq1n.vi) at=$downat
+      meas tran up2p find i(v.xq2p.vi) at=$upat
+      meas tran down2p find i(v.xq2p.vi) at=$downat
+      meas tran up2n find i(v.xq2n.vi) at=$upat
+      meas tran down2n find i(v.xq2n.vi) at=$downat
+      let g1p = (up1p - down1p) / 4m
+      let g1n = (up1n - down1n) / 4m
+      let g2p = (up2p - down2p) / 4m
+      let g2n = (up2n - down2n) / 4m
       let gain1 = g1p * (plus1p - i(vo1p)[last]) - g1n * (plus1n - i(vo1n)[last])
       let gain2 = g2p * (plus2p - i(vo2p)[last]) - g2n * (plus2n - i(vo2n)[last])
       let state1 = u1p - u1n
