@@ -1,6 +1,6 @@
 kamber-loop chop swap loss of the first integrator, chop at every clock against chop held
 .include ../circuits/integrator.sp
-.param chopamp=1 short=0 probe=1 null=0 vic=0.73 rhold=1m
+.param chopamp=1 short=0 probe=1 null0=0 null1=0 vic=0.73 rhold=1m
 .param full={1-short} fullhigh={vdd*(1-short)*(1-probe)} shorthigh={vdd*short*(1-probe)} probehigh={vdd*probe}
 
 vdd vdd 0 {vdd}
@@ -18,8 +18,8 @@ Rsig sen 0 10meg
 Csig sen 0 20p
 Vsen sen pin 0
 
-* held phase's null, fed to the held run only
-Inull 0 pin dc {null}
+* each phase's null, switched with the chop in the swap run, the held phase's alone in the held run
+Inull 0 pin dc {null0} pulse({null0} {null1} 1u 1n 1n 0.999u 2u)
 
 * reference, 10 uA behind 10 Megohm
 Iref vdd ref dc 10u
@@ -40,12 +40,13 @@ Xchop1 chopin 0 0 vdd vdd chopb sky130_fd_sc_hd__inv_2
 Xchop2 chopb 0 0 vdd vdd chop sky130_fd_sc_hd__inv_2
 
 * dac bit, high for idac = +20 uA, changing at the same edges
-* The short stimulus's 11 clocks, 00110110001, leave the state at the edges uncorrelated with the
-* direction terms, and the next clock's integrand uncorrelated with the previous one's, so neither
-* the swap's state share nor a gain that differs between the phases reads as a direction loss.
+* The short stimulus's 13 clocks, 0011110010010, give three swaps in each direction after each sign
+* of integrand, with the state at the swaps uncorrelated with the direction terms and with the next
+* clock's integrand, so that neither the swap's state share nor a gain that differs between the
+* phases reads as a direction loss.
 Vbitshort bitmid bitprobe dc 0 pwl(
-+ 0 0 2u 0 2.001u {shorthigh} 4u {shorthigh} 4.001u 0 5u 0 5.001u {shorthigh} 7u {shorthigh} 7.001u 0
-+ 10u 0 10.001u {shorthigh})
++ 0 0 2u 0 2.001u {shorthigh} 6u {shorthigh} 6.001u 0 8u 0 8.001u {shorthigh} 9u {shorthigh} 9.001u 0
++ 11u 0 11.001u {shorthigh} 12u {shorthigh} 12.001u 0)
 Vbitprobe bitprobe 0 dc 0 pwl(0 0 2u 0 2.001u {probehigh})
 Vbit bitin bitmid dc 0 pwl(
 + 0 {fullhigh} 1u {fullhigh} 1.001u 0 2u 0 2.001u {fullhigh} 3u {fullhigh} 3.001u 0 4u 0 4.001u {fullhigh}
@@ -86,15 +87,18 @@ Vshort short 0 dc {short}
 option num_threads=1
 
 * A mismatch sample's chop phases are offset by up to about 19 uA each, which would drive the held
-* run's state away. So we find each phase's null first and feed the held run its own phase's null, and
-* the swap run, like the loop, keeps its offsets, whose share the fit's direction term absorbs.
+* run's state away. So we find each phase's null first and feed the held run its own phase's null.
+* The swap run gets each phase's null in turn. Kept, the offset would make the integrand larger in
+* one phase than in the other, and the loss's growth with the integrand would then read as a
+* direction difference of twice the growth times the offset, about 3 ns for a 2 uA offset at tt.
 * The nulls come from a short run with the capacitors held, because each static point of this deck
-* converges only through gmin stepping, at about 5 s a point.
+* converges only through gmin stepping, at about 5 s a point. Gear integration there, because the
+* trapezoidal rule rings without decay in the current of a capacitor held by a source.
 
 * nulls: chop and bit take their four states in the first 4 us, then 20 mV more common mode
-option reltol=1e-4 abstol=1e-14 vntol=1e-8
+option reltol=1e-4 abstol=1e-14 vntol=1e-8 method=gear
 save i(vhp) i(vhn) v(short)
-tran 1n 5u 0 10n
+tran 1n 5u 0 50n
 let diff = i(vhp) - i(vhn)
 let total = i(vhp) + i(vhn)
 meas tran d00 avg diff from=0.5u to=0.99u
@@ -107,33 +111,38 @@ meas tran total_high avg total from=4.5u to=4.99u
 * the dac's 40 uA between the bit states sets the scale
 let gain = -((d01 - d00) + (d11 - d10)) / 2 / 40u
 let null0 = -(d00 + d01) / 2 / gain
+let null1 = -(d10 + d11) / 2 / gain
 let swap_null_0 = null0 * 1e9
-let swap_null_1 = -(d10 + d11) / 2 / gain * 1e9
+let swap_null_1 = null1 * 1e9
 let vbal = 0.73 - total_low * 0.02 / (total_high - total_low)
-let stop = 81u - 69.95u * v(short)[0]
+let stop = 81u - 67.95u * v(short)[0]
 print vbal swap_null_0 swap_null_1
 set null0 = $&null0
+set null1 = $&null1
 set vbal = $&vbal
 set stop = $&stop
 
 * A swap's loss is a tenth of a millivolt on a 0.73 V node, below the default tolerance's error.
-* Against reltol 1e-5 the figures at 1e-4 moved by at most 0.05 ns, and a 5 ns step limit matched 10 ns.
+* Against reltol 1e-5 the figures at 1e-4 moved by at most 0.05 ns. A 50 ns step limit read the
+* short stimulus's figures within 0.003 ns of a 10 ns one and took a fifth off the swap run.
 * reset drops the save list and the options.
 alterparam probe=0
 alterparam rhold=1e15
 alterparam vic=$vbal
+alterparam null0=$null0
+alterparam null1=$null1
 reset
 option reltol=1e-4 abstol=1e-14 vntol=1e-8
 save v(v1p) v(v1n) i(vu1p) i(vu1n) v(chop) v(bit) i(vsen) v(short)
-tran 1n $stop 0 10n
+tran 1n $stop 0 50n
 write swap.raw
 
 alterparam chopamp=0
-alterparam null=$null0
+alterparam null1=$null0
 reset
 option reltol=1e-4 abstol=1e-14 vntol=1e-8
 save v(v1p) v(v1n) i(vu1p) i(vu1n) v(chop) v(bit) i(vsen) v(short)
-tran 1n $stop 0 10n
+tran 1n $stop 0 50n
 write held.raw
 .endc
 .end

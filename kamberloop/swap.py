@@ -7,8 +7,9 @@ clock's starting edge cost, since the dac transitions are the same in both runs.
 run's slope at the end of the previous clock, the part that follows the integrand is the loss.
 The held run is fed its own phase's null, so that a mismatch sample's offset does not drive it away.
 
-The deck's short stimulus (v(short) high) gives 11 clocks at a 20 uA integrand, enough for the loss
-and its direction difference only.
+The deck's short stimulus (v(short) high) gives 13 clocks at a 20 uA integrand, enough for the loss
+and its direction difference only. Its swaps are used from the first edge on, since the sensor holds
+one level throughout.
 
 Run in the bench's run folder: python3 -m kamberloop.swap
 """
@@ -29,7 +30,8 @@ SETTLE = 300e-9
 LEVEL_TOLERANCE = 0.5e-6
 MEAN_SIZE = 20.0
 SIZE_RANGE = 30.0
-SHORT_EDGES = 8
+SHORT_EDGES = 12
+SHORT_CELL = 3
 
 
 class SwapError(ValueError):
@@ -56,11 +58,11 @@ def clock_mean(time, signal, start, stop, points=200):
     return float(np.interp(grid, time, signal).mean())
 
 
-def edges(swap, held, vdd):
-    """One record per usable swap: time, sensor current and integrand of the previous clock (A),
-    direction (+1 for a rising chop), D = u+ - u- at the swap (A), the held run's slope of D at the
-    end of the previous clock (A/s), and D_swap - D_held at the swap and its change over the clock
-    that the swap starts (A)."""
+def edges(swap, held, vdd, first=2):
+    """One record per usable swap from chop edge number first on: time, sensor current and integrand
+    of the previous clock (A), direction (+1 for a rising chop), D = u+ - u- at the swap (A), the held
+    run's slope of D at the end of the previous clock (A/s), D_swap - D_held at the swap and its change
+    over the clock that the swap starts (A), and the held run's slope at the end of that clock (A/s)."""
     time = vector(swap, "time")
     chop_times, directions = crossings(time, vector(swap, "v(chop)"), vdd / 2)
     if len(chop_times) < 4:
@@ -77,23 +79,29 @@ def edges(swap, held, vdd):
     difference = np.interp(samples, time, swap_state) - np.interp(samples, held_time, held_state)
     bits = np.interp(samples, held_time, vector(held, "v(bit)")) > vdd / 2
     current = vector(held, "i(vsen)")
+    bounds = np.concatenate([[held_time[0]], chop_times])
     inputs = [clock_mean(held_time, current, start + SETTLE, stop - LEAD)
-              for start, stop in zip(chop_times[:-1], chop_times[1:])]
+              for start, stop in zip(bounds[:-1], bounds[1:])]
+
+    def held_slope(at):
+        return (np.interp(at, held_time, held_state)
+                - np.interp(at - SLOPE_WINDOW, held_time, held_state)) / SLOPE_WINDOW
 
     records = []
-    for edge in range(2, len(chop_times) - 1):
-        previous, before, after = inputs[edge - 1], inputs[edge - 2], inputs[edge]
+    for edge in range(first, len(chop_times) - 1):
+        previous, after = inputs[edge], inputs[edge + 1]
+        before = inputs[edge - 1] if edge > 0 else previous
         if abs(previous - before) > LEVEL_TOLERANCE or abs(after - previous) > LEVEL_TOLERANCE:
             continue
-        slope = (np.interp(samples[edge], held_time, held_state)
-                 - np.interp(samples[edge] - SLOPE_WINDOW, held_time, held_state)) / SLOPE_WINDOW
+        slope = held_slope(samples[edge])
         integrand = previous - (FULL_SCALE if bits[edge] else -FULL_SCALE)
         if slope == 0 or np.sign(slope) != np.sign(integrand):
             raise SwapError(f"the held run's slope before {chop_times[edge] * 1e6:.3f} us "
                             f"does not follow the integrand {integrand * 1e6:+.1f} uA")
         state = float(np.interp(samples[edge], time, swap_state))
         records.append((chop_times[edge], previous, integrand, int(directions[edge]), state, slope,
-                        difference[edge], difference[edge + 1] - difference[edge]))
+                        difference[edge], difference[edge + 1] - difference[edge],
+                        held_slope(samples[edge + 1])))
     return records
 
 
@@ -114,8 +122,8 @@ def figures(records):
     """
     if len(records) < 12:
         raise SwapError(f"only {len(records)} usable swaps")
-    _, sensor, integrand, direction, state, slope, apart, change = (np.array(column, dtype=float)
-                                                                    for column in zip(*records))
+    _, sensor, integrand, direction, state, slope, apart, change, _ = (np.array(column, dtype=float)
+                                                                       for column in zip(*records))
     size = np.abs(integrand) * 1e6
     if len(np.unique(np.round(size))) < 3:
         raise SwapError("fewer than three integrand sizes were swapped")
@@ -167,35 +175,41 @@ def figures(records):
 def short_figures(records):
     """Loss at the short stimulus's single integrand size and its direction difference, in ns.
 
-    Each edge's change is fitted as -slope * (loss + direction * turn / 2) + share * D + charge
-    + step * turn / 2, with turn = +1 for a rising chop. With one size the sign and growth terms fall
-    into the charge. The step takes what follows the chop phase and not the slope: the per-phase
-    offset that the swap run keeps and the held run does not, and the loss of that offset's share of
-    the integrand.
+    Each edge's change is fitted as -slope * (loss + direction * turn / 2) + share * D + curve * D^3
+    + charge + step * turn / 2 + phase * next * (1 + turn) / 2, with turn = +1 for a rising chop and
+    next the held run's slope at the end of the clock that the swap starts. With one size the sign and
+    growth terms fall into the charge. The cubic term is there because the short stimulus's states
+    reach +-3.1 uA, beyond the full stimulus's -2.4 to +1.8 uA, where the share is no longer straight. The step takes what follows the chop phase and not the slope, such as
+    a residue of the per-phase nulls. The phase term takes a gain that differs between the chop
+    phases: after a rising chop the swap run integrates in the phase that the held run never uses.
     """
     if len(records) < SHORT_EDGES:
         raise SwapError(f"only {len(records)} usable swaps, {SHORT_EDGES} are needed")
-    _, _, integrand, direction, state, slope, _, change = (np.array(column, dtype=float)
-                                                          for column in zip(*records))
+    _, _, integrand, direction, state, slope, _, change, following = (np.array(column, dtype=float)
+                                                                      for column in zip(*records))
     for name, mask in (("rising", direction > 0), ("falling", direction < 0)):
         for sign, label in ((1, "positive"), (-1, "negative")):
-            if np.sum(mask & (np.sign(integrand) == sign)) < 2:
-                raise SwapError(f"fewer than two swaps with a {name} chop after a {label} integrand")
+            if np.sum(mask & (np.sign(integrand) == sign)) < SHORT_CELL:
+                raise SwapError(f"fewer than {SHORT_CELL} swaps with a {name} chop after a {label} integrand")
 
     half_direction = direction / 2
-    design = np.column_stack([-slope, -slope * half_direction, state, np.ones_like(slope), half_direction])
+    design = np.column_stack([-slope, -slope * half_direction, state, np.ones_like(slope), half_direction,
+                              following * (1 + direction) / 2, (state / FULL_SCALE) ** 3 * FULL_SCALE])
     if np.linalg.matrix_rank(design) < design.shape[1]:
-        raise SwapError("the swaps do not separate the loss, its direction, the state share and the charges")
+        raise SwapError("the swaps do not separate the loss, its direction, the state share, the phase gain "
+                        "and the charges")
     fit, *_ = np.linalg.lstsq(design, change, rcond=None)
     residual = change - design @ fit
     degrees = len(change) - design.shape[1]
     covariance = np.linalg.inv(design.T @ design) * np.sum(np.square(residual)) / degrees
     error = np.sqrt(np.diag(covariance))
     rate = np.mean(np.abs(slope) / np.abs(integrand))
+    period = np.median(np.diff([record[0] for record in records]))
     return {
         "swap_loss": fit[0] * 1e9,
         "swap_loss_direction": fit[1] * 1e9,
         "swap_state": fit[2] * 100,
+        "swap_phase_gain": fit[5] / period * 100,
         "swap_residual": float(np.sqrt(np.mean(np.square(residual)))) / (rate * MEAN_SIZE * 1e-6) * 1e9,
         "swap_resolution": max(error[0], error[1]) * 1e9,
         "swap_edges": len(records),
@@ -221,7 +235,7 @@ def write_table(records, path):
         table = csv.writer(handle)
         table.writerow(["time_us", "sensor_ua", "integrand_ua", "direction", "state_ua", "slope_ua_per_us",
                         "apart_na", "change_na"])
-        for time, sensor, integrand, direction, state, slope, apart, change in records:
+        for time, sensor, integrand, direction, state, slope, apart, change, _ in records:
             table.writerow([f"{time * 1e6:.4f}", f"{sensor * 1e6:.3f}", f"{integrand * 1e6:.3f}", direction,
                             f"{state * 1e6:.4f}", f"{slope:.6f}", f"{apart * 1e9:.4f}", f"{change * 1e9:.4f}"])
 
@@ -234,8 +248,12 @@ def main():
         raise SystemExit("SIGNOFF_VDD is not set to a number") from None
     try:
         swap, held = rawfile.read(folder / "swap.raw"), rawfile.read(folder / "held.raw")
-        records = edges(swap, held, vdd)
-        values = short_figures(records) if is_short(swap, held) else figures(records)
+        if is_short(swap, held):
+            records = edges(swap, held, vdd, first=0)
+            values = short_figures(records)
+        else:
+            records = edges(swap, held, vdd)
+            values = figures(records)
     except (OSError, ValueError, np.linalg.LinAlgError) as error:
         raise SystemExit(f"chop_swap: {error}") from None
     write_table(records, folder / "swap_edges.csv")

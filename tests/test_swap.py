@@ -13,7 +13,7 @@ COMMON = 4.4e-6
 # the chop_swap deck's stimulus: sensor level and dac bit of each clock
 BLOCKS = ((0, "1010" + "10100101"), (15, "0" + "1111111111110110"), (-15, "1" + "0001000000001000"),
           (5, "1" + "0101101101101011"), (-5, "0" + "0101001001001010"))
-SHORT = ((0, "00110110001"),)
+SHORT = ((0, "0011110010010"),)
 
 
 def stimulus(blocks):
@@ -25,12 +25,14 @@ def stimulus(blocks):
 
 
 def runs(loss=120e-9, growth=0.7e-9, direction=0.0, sign=0.0, share=0.0, charge=0.0, splitter=0.0,
-         leak=0.0, noise=0.0, offset=0.0, step=5e-9, blocks=BLOCKS):
+         leak=0.0, noise=0.0, offset=0.0, phase_gain=0.0, curve=0.0, step=5e-9, blocks=BLOCKS):
     """Held and swap runs of an ideal integrator. At each edge the swap run loses
     (loss + growth (|e| - 20 uA) + direction/2 + sign/2) times the previous slope, and gains share * D,
     leak * (D_swap - D_held), charge, splitter times the sensor current's integral over a clock, and a
     seeded error of noise rms. The swap run also keeps a per-phase offset of -offset with the chop low
-    and +offset with it high, which the held run's null takes away, and loses the offset's share too."""
+    and +offset with it high, which the held run's null takes away, and loses the offset's share too.
+    With the chop high the swap run integrates phase_gain more than the held run, and each swap also
+    gains curve * 20 uA * (D / 20 uA)^3."""
     generator = np.random.default_rng(7)
     levels, bits = stimulus(blocks)
     integrand = levels - np.where(bits == 1, 20e-6, -20e-6)
@@ -53,6 +55,9 @@ def runs(loss=120e-9, growth=0.7e-9, direction=0.0, sign=0.0, share=0.0, charge=
         level = levels[min(edge, count - 1)]
         added = (-lost + share * state + leak * total + charge + splitter * RATE * PERIOD * level
                  + RATE * PERIOD * offset * turn * (edge < count) + noise * generator.standard_normal())
+        if edge < count and turn > 0:
+            added += phase_gain * RATE * PERIOD * integrand[edge]
+        added += curve * 20e-6 * (state / 20e-6) ** 3
         total += added
         ramp = np.clip((time - at) / 100e-9, 0, 1)
         error += np.where(time >= at, ramp, 0) * added
@@ -188,7 +193,7 @@ def test_main_without_the_held_run_fails(tmp_path, monkeypatch):
 def test_short_stimulus_reads_the_direction(direction):
     swapped, held = runs(loss=130e-9, growth=0.0, direction=direction, share=0.02, charge=1e-9, blocks=SHORT)
     assert swap.is_short(swapped, held)
-    values = swap.short_figures(swap.edges(swapped, held, VDD))
+    values = swap.short_figures(swap.edges(swapped, held, VDD, first=0))
     assert values["swap_loss_direction"] == pytest.approx(direction * 1e9, abs=0.2)
     assert values["swap_loss"] == pytest.approx(130, abs=1)
     assert values["swap_state"] == pytest.approx(2.0, abs=0.1)
@@ -197,7 +202,7 @@ def test_short_stimulus_reads_the_direction(direction):
 @pytest.mark.parametrize("offset", [19e-6, -19e-6])
 def test_per_phase_offset_does_not_read_as_direction(offset):
     short = swap.short_figures(swap.edges(*runs(growth=0.0, direction=2e-9, share=0.02, offset=offset,
-                                                blocks=SHORT), VDD))
+                                                blocks=SHORT), VDD, first=0))
     assert short["swap_loss_direction"] == pytest.approx(2.0, abs=0.2)
     full = swap.figures(swap.edges(*runs(growth=0.0, direction=2e-9, share=0.02, offset=offset), VDD))
     assert full["swap_loss_direction"] == pytest.approx(2.0, abs=0.3)
@@ -209,7 +214,7 @@ def test_short_stimulus_in_the_full_fit_fails():
 
 
 def test_too_few_short_swaps_fail():
-    records = swap.edges(*runs(blocks=SHORT), VDD)
+    records = swap.edges(*runs(blocks=SHORT), VDD, first=0)
     with pytest.raises(swap.SwapError):
         swap.short_figures(records[:-1])
 
@@ -239,3 +244,32 @@ def test_main_reads_a_short_run(tmp_path, monkeypatch, capsys):
     assert float(printed["swap_loss_direction"]) == pytest.approx(-2, abs=0.5)
     assert "swap_loss_slope" not in printed
     assert 0 < float(printed["swap_resolution"]) < 1
+
+
+@pytest.mark.parametrize("phase_gain", [0.015, -0.015])
+def test_phase_gain_does_not_read_as_direction(phase_gain):
+    values = swap.short_figures(swap.edges(*runs(growth=0.0, direction=1e-9, share=0.02, phase_gain=phase_gain,
+                                                 blocks=SHORT), VDD, first=0))
+    assert values["swap_loss_direction"] == pytest.approx(1.0, abs=0.2)
+    assert values["swap_phase_gain"] == pytest.approx(phase_gain * 100, abs=0.1)
+
+
+def test_short_stimulus_uses_every_edge():
+    records = swap.edges(*runs(blocks=SHORT), VDD, first=0)
+    assert len(records) == 12
+    assert records[0][0] == pytest.approx(1e-6, abs=5e-9)
+
+
+def test_short_swaps_missing_a_cell_fail():
+    records = swap.edges(*runs(blocks=SHORT), VDD, first=0)
+    rising_after_positive = [record for record in records if record[3] > 0 and record[2] > 0]
+    kept = [record for record in records if record is not rising_after_positive[0]]
+    with pytest.raises(swap.SwapError):
+        swap.short_figures(kept + kept[:1])
+
+
+def test_curved_share_does_not_read_as_direction():
+    # 3 nA at D = 3 uA, about what the full stimulus's states show
+    values = swap.short_figures(swap.edges(*runs(growth=0.0, direction=-1e-9, share=0.02, curve=0.044,
+                                                 blocks=SHORT), VDD, first=0))
+    assert values["swap_loss_direction"] == pytest.approx(-1.0, abs=0.2)
