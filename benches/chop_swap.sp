@@ -123,8 +123,8 @@ set vbal = $&vbal
 set stop = $&stop
 
 * A swap's loss is a tenth of a millivolt on a 0.73 V node, below the default tolerance's error.
-* Against reltol 1e-5 the figures at 1e-4 moved by at most 0.05 ns. A 50 ns step limit read the
-* short stimulus's figures within 0.003 ns of a 10 ns one and took a fifth off the swap run.
+* Against reltol 1e-5 the figures at 1e-4 moved by at most 0.05 ns, and a 5 ns step limit matched 10 ns.
+* A 50 ns limit moved the full stimulus's sign difference by 1.3 ns, so the runs keep 10 ns.
 * reset drops the save list and the options.
 alterparam probe=0
 alterparam rhold=1e15
@@ -134,7 +134,7 @@ alterparam null1=$null1
 reset
 option reltol=1e-4 abstol=1e-14 vntol=1e-8
 save v(v1p) v(v1n) i(vu1p) i(vu1n) v(chop) v(bit) i(vsen) v(short)
-tran 1n $stop 0 50n
+tran 1n $stop 0 10n
 write swap.raw
 
 alterparam chopamp=0
@@ -142,7 +142,7 @@ alterparam null1=$null0
 reset
 option reltol=1e-4 abstol=1e-14 vntol=1e-8
 save v(v1p) v(v1n) i(vu1p) i(vu1n) v(chop) v(bit) i(vsen) v(short)
-tran 1n $stop 0 50n
+tran 1n $stop 0 10n
 write held.raw
 .endc
 .end
