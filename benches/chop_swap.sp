@@ -124,7 +124,8 @@ set stop = $&stop
 
 * A swap's loss is a tenth of a millivolt on a 0.73 V node, below the default tolerance's error.
 * Against reltol 1e-5 the figures at 1e-4 moved by at most 0.05 ns, and a 5 ns step limit matched 10 ns.
-* A 50 ns limit moved the full stimulus's sign difference by 1.3 ns, so the runs keep 10 ns.
+* With a 50 ns limit and each phase's null in the swap run, the full stimulus's sign difference read
+* -1.62 ns against -2.93 ns, far more than the nulls' 70 nA can move it, so the runs keep 10 ns.
 * reset drops the save list and the options.
 alterparam probe=0
 alterparam rhold=1e15

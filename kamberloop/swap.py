@@ -32,6 +32,7 @@ MEAN_SIZE = 20.0
 SIZE_RANGE = 30.0
 SHORT_EDGES = 12
 SHORT_CELL = 3
+SPAN = 6e-6
 
 
 class SwapError(ValueError):
@@ -176,12 +177,14 @@ def short_figures(records):
     """Loss at the short stimulus's single integrand size and its direction difference, in ns.
 
     Each edge's change is fitted as -slope * (loss + direction * turn / 2) + share * D + curve * D^3
-    + charge + step * turn / 2 + phase * next * (1 + turn) / 2, with turn = +1 for a rising chop and
-    next the held run's slope at the end of the clock that the swap starts. With one size the sign and
-    growth terms fall into the charge. The cubic term is there because the short stimulus's states
-    reach +-3.1 uA, beyond the full stimulus's -2.4 to +1.8 uA, where the share is no longer straight. The step takes what follows the chop phase and not the slope, such as
-    a residue of the per-phase nulls. The phase term takes a gain that differs between the chop
-    phases: after a rising chop the swap run integrates in the phase that the held run never uses.
+    + charge + step * turn / 2 + (phase + tilt * D) * next * (1 + turn) / 2, with turn = +1 for a
+    rising chop and next the held run's slope at the end of the clock that the swap starts. With one
+    size the sign and growth terms fall into the charge. The short stimulus's states reach +-3.1 uA,
+    beyond the full stimulus's -2.4 to +1.8 uA, where the share is no longer straight, hence the cubic
+    term. The step takes what follows the chop phase and not the slope, such as a residue of the
+    per-phase nulls. The phase terms take a gain that differs between the chop phases, and its own tilt
+    with the state, which a mismatch sample's cell sets give each phase: after a rising chop the swap
+    run integrates in the phase that the held run never uses.
     """
     if len(records) < SHORT_EDGES:
         raise SwapError(f"only {len(records)} usable swaps, {SHORT_EDGES} are needed")
@@ -194,10 +197,11 @@ def short_figures(records):
 
     half_direction = direction / 2
     design = np.column_stack([-slope, -slope * half_direction, state, np.ones_like(slope), half_direction,
-                              following * (1 + direction) / 2, (state / FULL_SCALE) ** 3 * FULL_SCALE])
+                              following * (1 + direction) / 2, (state / FULL_SCALE) ** 3 * FULL_SCALE,
+                              following * state / FULL_SCALE * (1 + direction) / 2])
     if np.linalg.matrix_rank(design) < design.shape[1]:
-        raise SwapError("the swaps do not separate the loss, its direction, the state share, the phase gain "
-                        "and the charges")
+        raise SwapError("the swaps do not separate the loss, its direction, the state share, the phase gain, "
+                        "its tilt and the charges")
     fit, *_ = np.linalg.lstsq(design, change, rcond=None)
     residual = change - design @ fit
     degrees = len(change) - design.shape[1]
@@ -210,6 +214,7 @@ def short_figures(records):
         "swap_loss_direction": fit[1] * 1e9,
         "swap_state": fit[2] * 100,
         "swap_phase_gain": fit[5] / period * 100,
+        "swap_phase_tilt": fit[7] / period * 100 * SPAN / FULL_SCALE,
         "swap_residual": float(np.sqrt(np.mean(np.square(residual)))) / (rate * MEAN_SIZE * 1e-6) * 1e9,
         "swap_resolution": max(error[0], error[1]) * 1e9,
         "swap_edges": len(records),

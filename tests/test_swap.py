@@ -25,13 +25,14 @@ def stimulus(blocks):
 
 
 def runs(loss=120e-9, growth=0.7e-9, direction=0.0, sign=0.0, share=0.0, charge=0.0, splitter=0.0,
-         leak=0.0, noise=0.0, offset=0.0, phase_gain=0.0, curve=0.0, step=5e-9, blocks=BLOCKS):
+         leak=0.0, noise=0.0, offset=0.0, phase_gain=0.0, phase_tilt=0.0, curve=0.0, step=5e-9, blocks=BLOCKS):
     """Held and swap runs of an ideal integrator. At each edge the swap run loses
     (loss + growth (|e| - 20 uA) + direction/2 + sign/2) times the previous slope, and gains share * D,
     leak * (D_swap - D_held), charge, splitter times the sensor current's integral over a clock, and a
     seeded error of noise rms. The swap run also keeps a per-phase offset of -offset with the chop low
     and +offset with it high, which the held run's null takes away, and loses the offset's share too.
-    With the chop high the swap run integrates phase_gain more than the held run, and each swap also
+    With the chop high the swap run integrates phase_gain + phase_tilt * D / 20 uA more than the held
+    run, and each swap also
     gains curve * 20 uA * (D / 20 uA)^3."""
     generator = np.random.default_rng(7)
     levels, bits = stimulus(blocks)
@@ -56,7 +57,7 @@ def runs(loss=120e-9, growth=0.7e-9, direction=0.0, sign=0.0, share=0.0, charge=
         added = (-lost + share * state + leak * total + charge + splitter * RATE * PERIOD * level
                  + RATE * PERIOD * offset * turn * (edge < count) + noise * generator.standard_normal())
         if edge < count and turn > 0:
-            added += phase_gain * RATE * PERIOD * integrand[edge]
+            added += (phase_gain + phase_tilt * state / 20e-6) * RATE * PERIOD * integrand[edge]
         added += curve * 20e-6 * (state / 20e-6) ** 3
         total += added
         ramp = np.clip((time - at) / 100e-9, 0, 1)
@@ -273,3 +274,12 @@ def test_curved_share_does_not_read_as_direction():
     values = swap.short_figures(swap.edges(*runs(growth=0.0, direction=-1e-9, share=0.02, curve=0.044,
                                                  blocks=SHORT), VDD, first=0))
     assert values["swap_loss_direction"] == pytest.approx(-1.0, abs=0.2)
+
+
+@pytest.mark.parametrize("phase_tilt", [0.05, -0.05])
+def test_phase_tilt_does_not_read_as_direction(phase_tilt):
+    # 5 % across 20 uA of D, as much as a 3 sigma sample's phase gives across the -6 dBFS span
+    values = swap.short_figures(swap.edges(*runs(growth=0.0, direction=0.5e-9, share=0.02, phase_gain=0.01,
+                                                 phase_tilt=phase_tilt, blocks=SHORT), VDD, first=0))
+    assert values["swap_loss_direction"] == pytest.approx(0.5, abs=0.2)
+    assert values["swap_residual"] < 0.05
