@@ -334,3 +334,32 @@ has not settled after 160 clocks. The fix is not built yet: a limit of about 2.5
 copy (above the 1.2 uA that -6 dBFS takes, and checked at +-19 uA DC), and the overload detector that
 the plan calls for past 200 clocks, triggered by a state comparator, since a correct stream at
 +-19 uA holds runs of up to about 80 equal bits.
+
+Integrator benches under mismatch
+---------------------------------
+- chop_swap compared a swap run with a held-chop run. With mismatch, one cell set's offset (up to
+  about 13 uA at the input) drove the held run's state away, and the swap run's integrand became
+  20 uA plus or minus that offset in alternate phases, so the loss's growth read as a direction
+  difference of 4.4 to 8.1 ns. The bench now finds each phase's null from a short run with the
+  capacitors held, feeds the held run its phase's null and the swap run each phase's null switched
+  with the chop.
+- The first short stimulus for the sampled row (11 clocks, 8 swaps for 5 fitted terms) read 1.69 ns at
+  nominal where the full bench reads 0.13 ns. With 13 clocks, three swaps in each direction and sign,
+  and terms for each phase's gain, its tilt and a cubic state share, it reads 0.89 ns. That is still
+  outside the full bench's resolution, and the cause is open.
+- integrator_linearity held the capacitors at the nominal balance, and eight of ten samples stopped.
+  It now finds each phase's null and common-mode balance first. Every DC point fell back to gmin
+  stepping, sweep continuation included, so the bench reads its points from one transient that is
+  stopped, altered and resumed at each 4 us step. Gear integration is needed there, because the
+  trapezoidal rule rings without decay on a capacitor held by an ideal source.
+- Its gm came from separate probe transistors 2 mV apart, whose own mismatch (about 3.9 mV of VT at
+  w = 1, l = 2) swamped the spacing, and one sample read a tilt of -89 %. Each probe's gm is now taken
+  by stepping its own gate.
+
+Per-phase tilt and swap direction under mismatch
+------------------------------------------------
+With 30 samples at tt each chop phase's gain tilts with D by about 1.8 % (sigma), opposite in the two
+phases, and the swap direction spreads by 1.3 ns (sigma) about a 1.6 ns mean. Both are far outside
+the 0.7 % and 1.5 ns targets at 3 sigma. Since the phases alternate at every clock, the loop sees a
+gain modulated at half the clock in proportion to D1, which folds shaped noise near 500 kHz into the
+band. This is the cell sets' own mismatch, not a bench fault, and the mismatch spectra show its cost.
