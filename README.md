@@ -5,7 +5,7 @@ digitises a ±20 uA sensor current at a 1 MHz clock with an oversampling ratio o
 and its 1-bit stream is meant for a sinc2 decimator by 64. The loop filter,
 H(s) = (1 + 1.5sT)/(sT)², works on currents in the square-root domain: each integrator is a
 pseudo-differential pair of translinear loops (squarer/divider and geometric-mean cells of
-nfet_01v8_lvt), so the signal is never turned into a voltage and back. The first integrator's cell
+nfet_01v8_lvt), so the signal is never turned into a voltage and back. Both integrators' cell
 sets and the input splitter's two paths are chopped at every clock edge against mismatch and flicker
 noise.
 
@@ -14,8 +14,8 @@ noise.
             |                     +--- dac (feed-forward) <-----+                  |
             v                     v                             |                  |
  iin --> input_stage --x+-,f+---> integrator 1 --u1+-> integrator 2 --u2+--> comparator --> dfxbp --> bs
-            |                          ^ chop                                              ^
-            |                          +---- chop toggle (kit flip-flop) <------------- clk (kit buffer)
+            |                          ^ chop             ^ chop                           ^
+            |                          +------------------+-- chop toggle (kit flip-flop) <-- clk (kit buffer)
  iref --> bias --> cascode gate lines nb nc pb pc to every block
 ```
 
@@ -60,28 +60,33 @@ each bench's run time.
 
 ## Use
 
-Tools the project needs: `ngspice`, Python 3 with NumPy and pytest, GNU make and `signoff`, the
+Tools the project needs: `ngspice`, Python 3 with its venv module, GNU make and `signoff`, the
 machine's sign-off command. Only a `signoff` run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test`
-prints.
+prints. Every make target installs the Python packages it imports (NumPy, pytest) into a virtual
+environment under build/venv and puts it first on PATH, so it works where the distribution's own
+python3 refuses a system-wide install.
 
 The main job, the whole modulator converting +10 uA DC at typical and printing its density:
 
     make convert
-
-The whole modulator's spectrum on a -6 dBFS sine, 4,150 clocks at reltol 1e-4 (more than four hours
-on one thread), or a shorter attempt of 2,048 clocks (more than two and a half hours):
-
-    make spectrum
-    make spectrum RECORD=2048 CYCLES=4
-
-Both install the Python packages they import, as `make test` does.
 
 The tests (the Python tests, then `signoff run` on each configuration in signoff/):
 
     make test
 
 One bench at one corner while working: `make sim BENCH=dc_offset CORNER=ss_n40C_1v62`.
+
+Runs too long for CI, recorded in doc/results.rst:
+
+| Target | What it runs |
+|---|---|
+| `make spectrum` | The whole modulator on a -6 dBFS sine, 4,150 clocks at reltol 1e-4 (more than four hours on one thread). `RECORD=2048 CYCLES=4` gives the shorter attempt, `SAMPLES=2` two mismatch samples instead of the nominal circuit. |
+| `make loop_offset` | The whole loop at 0 uA for 1,500 clocks, started from the states of dc_offset's null of the same sample, beside that null (`SAMPLES=3` for mismatch). |
+| `make mismatch_sine` | A -6 dBFS 5 kHz sine for two periods with five mismatch samples at ss_n40C_1v62: each sample's fitted DC term and gain, mean D1, the smallest and largest state of each integrator, and whether a clamp engaged. |
+| `make crossings` | Each block's shortest bench at slow and cold, fast and hot at 1.62 V, slow and hot at 1.62 V, and fast and cold at 1.98 V. |
+| `make recovery` | +19 and -19 uA DC, a 20 us clock stop, a +25 uA step back to zero and a 20 us loss of the reference, at tt and at slow, hot and 1.62 V, and +19 uA with three mismatch samples. |
+| `make clamps` | Each clamp's limit against the squarer/divider's largest output over every process corner, -40 and 85 C, 1.62 and 1.98 V. |
 
 ## Design
 
@@ -102,18 +107,26 @@ these currents:
 | Reference i0 | 3 uA | 2 uA |
 | Capacitor a half | 44 pF (4 × 74.5 × 74.5 um) | 29 pF (4 × 60 × 60 um) |
 | tau | 1.8 us | 1.44 us |
-| Clamp i_lim over the three corners (scratch hand run) | 11.5 to 12.1 uA | 9.2 to 9.7 uA |
+| Clamp i_lim over the three corners (make clamps) | 11.5 to 12.2 uA | 9.2 to 9.7 uA |
 | States at +10 uA DC over the three corners (schematic, signoff run, dc_density) | 3.2 to 5.9 uA | 2.4 to 4.6 uA |
 
 idac is ±20 uA, so the density is (1 + iin/20 uA)/2. The first integrator's dac pair steers 1.5 uA
 a side and the feed-forward pair 0.5 uA, which puts the loop filter's zero at 1.5 T.
 
-The first integrator's cell sets swap at every clock edge (N = 1), driven by one kit flip-flop that
+Both integrators' cell sets swap at every clock edge (N = 1), driven by one kit flip-flop that
 toggles on the buffered clock. Until a set settles at its new operating point it keeps delivering the
-current of the half it has just left, so every swap loses about 140 ns of the previous clock's
-integrand. With a swap at every edge that loss is nearly the same at every clock and acts as a fixed
-filter on the integrand, where a swap every eighth clock modulated the integrator's gain and cost
-about 10 dB of SNDR (doc/results.rst).
+current of the half it has just left, so every swap of the first integrator loses about 140 ns of the
+previous clock's integrand. With a swap at every edge that loss is nearly the same at every clock and
+acts as a fixed filter on the integrand, where a swap every eighth clock modulated the integrator's
+gain and cost about 10 dB of SNDR (doc/results.rst). The second integrator was first left unchopped,
+and the loop then held D1 wherever it nulled that integrator's offset, up to 2 uA off centre with
+mismatch, where the first integrator's finite gain passed it on to the input. Errors of the second
+integrator's own swap are shaped by the first integrator.
+
+Mismatch between the two cell sets is the design's main open problem. Each chop phase of the first
+integrator is offset by several microamps at the input, which the loop absorbs as a square wave at
+half the clock, and the two sets differ in their swap loss and in how their gain tilts with the state,
+which is a gain alternating at half the clock (doc/design_notes.rst).
 
 The input splitter has two identical paths, P and Q. Each is a cascoded nfet diode on its own pfet
 bias source (I_B = 23.7 uA, above the 20 uA full scale) with a sink copy of 6/40. The chop switches the
@@ -129,8 +142,11 @@ fixed 1/40 sink copies and is never chopped.
 
 Each clamp mirrors the other half's state through pfets whose sources sit on matched limit sources.
 Below the limit both sources run in triode at the same current, so the copy follows the state, and
-above it the output source holds the limit. They sit at 11.5 to 12.1 uA in the first integrator and
-9.2 to 9.7 uA in the second over the three corners (a scratch hand run at a state of 35 to 41 uA).
+above it the output source holds the limit. They sit at 11.35 to 12.36 uA in the first integrator and
+9.09 to 9.81 uA in the second over every process corner, -40 to 85 C and 1.62 to 1.98 V, at least
+23.7 uA below the squarer/divider's largest output (make clamps). After an overload, though, D1 can
+run past the second integrator's input common mode through the D1 stage, which no clamp covers, and
+a 20 us clock stop latches the modulator at slow, hot and 1.62 V (make recovery, doc/results.rst).
 The squarer/divider's averaging divider leans toward g1 by 0.5084, which leaves its output flat
 against iy over the states that the integrators use, and its output cascodes have their own gate
 line.
@@ -140,8 +156,8 @@ line.
 | Folder | Contents |
 |---|---|
 | circuits/ | One block a file, SPICE subcircuits. Leaf cells are listed in signoff/kamber_loop.toml; integrator and modulator are parents that the decks include. input_stage.sp, whose groups of matched units are kit devices with m and mult, is written by tools/write_input_stage.py. |
-| benches/ | ngspice decks, one for each row of the specification that is built, the integrator and splitter block benches and the long spectrum deck |
-| kamberloop/ | Python: raw-file reader, density, start-up, SNDR, swap-loss and splitter swap-charge measurements, the clock-by-clock tolerance comparison, and the command benches (dc conversion, supply, headroom, the buffered-diode and comparator loops) |
+| benches/ | ngspice decks, one for each row of the specification that is built, the integrator and splitter block benches, and the decks of the long runs (spectrum, loop offset, mismatch sine, recovery, clamp limits) |
+| kamberloop/ | Python: raw-file reader, density, start-up, SNDR, swap-loss and splitter swap-charge measurements, sine fit, recovery, the clock-by-clock tolerance comparison, and the command benches (dc conversion, supply, headroom, loop offset, the buffered-diode and comparator loops) |
 | tools/ | The input stage's netlist writer |
 | signoff/ | The sign-off configuration, the locked limits (an exact copy), the pending list, and in long/ the configuration of runs too long for CI |
 | doc/ | Design review table, design notes, and the results of the long runs (results.rst) |
