@@ -363,3 +363,11 @@ phases, and the swap direction spreads by 1.3 ns (sigma) about a 1.6 ns mean. Bo
 the 0.7 % and 1.5 ns targets at 3 sigma. Since the phases alternate at every clock, the loop sees a
 gain modulated at half the clock in proportion to D1, which folds shaped noise near 500 kHz into the
 band. This is the cell sets' own mismatch, not a bench fault, and the mismatch spectra show its cost.
+
+Offset bench against static gains
+---------------------------------
+The first whole-loop offset deck divided the swapping run's mean current by a gain read from static
+steps. Each swap loses part of every clock's integrand, the offsets' as much as the input's, so that
+understated the offset by the share the swaps leave (0.856 at tt). The deck now repeats the swapping
+period with the input stepped, takes both gains from the two periods, and scales the static D1 steps
+by the same share. Nominal at tt moved from -55.7 to -65.7 nA, and a run takes about 80 s.
