@@ -273,6 +273,241 @@ the growth at tt from 1.15 to 0.74 ns/uA. Scratch decks with ideal cells put the
 squarer/divider's settling at small outputs (design notes). Scaled from the review's 0.68 ns/uA case,
 this growth is a third harmonic near -59 dBc at -6 dBFS.
 
+Swap and tilt under mismatch
+----------------------------
+chop_swap and integrator_linearity find each sample's own nulls in each chop phase before they
+measure, and each has a short mode for the sampled rows (``--at short=1``). Hand runs of the short
+modes with 30 samples at tt (``signoff sim signoff/kamber_loop.toml BENCH --corner tt_027C_1v80
+--at short=1 --samples 30 -j 2``, schematic, on the commits named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - Mean ± 3 sigma of 30 samples
+     - Limit
+     - Commit
+   * - swap_loss_direction (short mode)
+     - 0.89 ns (the full bench reads 0.13 ns)
+     - -2.55 to +5.77 ns
+     - 1.5 ns
+     - b3b2e08
+   * - gain_tilt_1_phase0 (short mode)
+     - 0
+     - -5.40 to +5.27 %
+     - 0.7 %
+     - fca99ea
+   * - gain_tilt_1_phase1 (short mode)
+     - 0
+     - -5.23 to +5.91 %
+     - 0.7 %
+     - fca99ea
+
+The two phases' tilts are opposed (correlation -0.95, sigma 1.8 % each), so their mean spreads only by
+-0.72 to +0.99 %, but the loop sees the difference as a gain alternating at half the clock. The
+full integrator_linearity bench at nominal reads a bow of 0.098 % at tt on commit fca99ea, as before.
+Each short run took 51 s (integrator_linearity) and 70 s (chop_swap) on one thread of a machine
+loaded 14 to 17 on 8 cores.
+
+Swap window trial
+-----------------
+Branch window2 (commit 08cc10a) parks both of the first integrator's cell sets on a held dump node for
+the first 0.24 us of every clock at tt, timed by a 1 uA ramp on 0.4 pF from the buffered clock and
+an nfet comparator, with the chop delayed behind the window by kit delay cells and capacitor units of
+64.7 um. Hand runs on that commit (schematic, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - swap_loss
+     - 2.315 ns
+     - 2.073 ns
+     - 4.249 ns
+   * - swap_loss_slope
+     - -0.0015 ns/uA
+     - 0.0103 ns/uA
+     - -0.0283 ns/uA
+   * - swap_loss_direction
+     - -0.072 ns
+     - -0.008 ns
+     - -0.077 ns
+   * - swap_loss_sign
+     - -0.002 ns
+     - 0.008 ns
+     - -0.046 ns
+   * - Window length (scratch timer deck)
+     - 0.239 us
+     - 0.289 us
+     - 0.196 us
+   * - dc_density at +10 uA
+     - 0.755
+     -
+     -
+   * - Modulator supply
+     - 567.1 uA
+     -
+     -
+
+It meets all three swap rows at every corner. The window's length follows the comparator nfet's VT,
+so the loop coefficient moves by roughly -6 % and +6 % at ss and ff before the MIM corners
+(estimated from the window lengths). With the window, chop_swap takes 18 to 20 minutes a corner
+against 3.2, and dc_density 22 minutes at tt. integrator_gain, startup, integrator_linearity and the
+whole-loop benches were not run on that commit.
+
+Crossings
+---------
+``make crossings`` (schematic, no mismatch, commits 32e9abf and 77964d5, circuit of commit 12b3b2a):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss_n40C_1v62
+     - slow, 85 C, 1.62 V
+     - fast, 85 C, 1.62 V
+     - fast, -40 C, 1.98 V
+   * - geometric_mean_sweep error (5 %)
+     - 2.20 %
+     - 1.47 %
+     - 3.36 %
+     - 1.62 %
+   * - comparator_step delay (50 ns)
+     - 22.5 ns
+     - 20.9 ns
+     - 15.1 ns
+     - 17.2 ns
+   * - squarer_divider_loop margin (45 deg)
+     - 62.4
+     - 61.8
+     - 60.6
+     - 59.6
+   * - buffered_diode_loop margin (45 deg)
+     - 63.6
+     - 60.6
+     - 59.6
+     - 58.4
+   * - comparator_loop margin (45 deg)
+     - 103.2
+     - 74.1
+     - 61.3
+     - 58.9
+   * - integrator_gain 1 / 2 (40 dB)
+     - stopped at its time-out
+     - 46.6 / 47.8 dB
+     - 47.4 / 57.0 dB
+     - stopped at its time-out
+   * - splitter_offset chopped offset, nominal
+     - 75.1 nA
+     - 69.3 nA
+     - 64.8 nA
+     - 70.8 nA
+   * - splitter headroom at -20 / +20 uA (goal 50 mV)
+     - 36.3 / 32.0 mV
+     - 77.9 / 148 mV
+     - 96.9 / 215 mV
+     - 280 / 417 mV
+   * - dc_density (0.72 to 0.78)
+     - 0.745
+     - 0.740
+     - 0.745
+     - stopped unfinished
+   * - startup (100 us)
+     - 12.2 us
+     - not run
+     - not run
+     - not run
+
+Slow and cold with MIM and resistors high is the ss corner itself. No block stopped working or missed
+a row where it ran. The two integrator_gain runs at -40 C stopped at their time-out on a machine
+loaded 14 on 8 cores, and they, start-up at three crossings and dc_density at fast and cold remain to
+be run.
+
+Recovery
+--------
+``make recovery`` (schematic, commits c24c658 and 77964d5, circuit of commit 12b3b2a). A clock counts
+as recovered when, from it to the end of the run, every 32-clock window of the bitstream is within 3/32
+of (1 + iin/20 uA)/2, no run of equal bits is longer than max(8, 2/density of the rarer bit), and both
+integrators' common modes stay at 1 uA or more, with at least 64 clocks left. Each run lasts 160
+clocks after the event.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt_027C_1v80
+     - ss_n40C_1v62 at 85 C (1.62 V)
+   * - +19 uA DC
+     - 0 clocks (largest state 15.7 uA)
+     - not recovered (a run of 98 ones)
+   * - -19 uA DC
+     - not recovered (largest state 58.7 uA)
+     - not recovered (39.6 uA)
+   * - clock stopped for 20 us
+     - not recovered in 160 clocks (turning back at clock 158)
+     - latched, bitstream at 1 to the end
+   * - +25 uA step back to zero
+     - not recovered, swinging with D1 near ±45 uA
+     - not run
+   * - reference removed for 20 us
+     - 0 clocks
+     - not run
+   * - +19 uA DC, mismatch sample 1
+     - 61 clocks
+     -
+
+Samples 2 and 3 were not run. The cause of the failures is the D1 stage's cut-off of the second
+integrator's input (design notes), and the fix is not built yet.
+
+Clamps
+------
+``make clamps`` (schematic, commit 77964d5) drives each integrator's cell set with ix at its largest
+(7 uA in the first, 6.4 uA in the second) and iy = 0, and sweeps the other state up to 40 to 73 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Largest output, first
+     - Clamp, first
+     - Largest output, second
+     - Clamp, second
+   * - tt_027C_1v80
+     - 49.9 uA
+     - 11.92 uA
+     - 49.4 uA
+     - 9.49 uA
+   * - ss_n40C_1v62
+     - 41.4 uA
+     - 11.52 uA
+     - 41.4 uA
+     - 9.24 uA
+   * - ff_085C_1v98
+     - 43.1 uA
+     - 12.15 uA
+     - 42.3 uA
+     - 9.67 uA
+   * - ss, 85 C, 1.62 V (the lowest output)
+     - 35.8 uA
+     - 12.09 uA
+     - 35.7 uA
+     - 9.65 uA
+   * - ss, 85 C, 1.98 V (the highest clamp)
+     - 49.0 uA
+     - 12.36 uA
+     - 48.5 uA
+     - 9.81 uA
+
+Over every process corner, -40 and 85 C and 1.62 and 1.98 V the clamps span 11.35 to 12.36 uA and
+9.09 to 9.81 uA, at least 23.7 uA below the lowest largest output. A scratch sweep of one cell set at
+ss_n40C_1v62 (no mismatch) showed that the clamped copy reads about 6 % below the state at every state
+and bends softly toward its limit from about 8 uA (8.57 uA of copy at a 9.72 uA state), where at tt
+it stays within 3 % up to 10.8 uA.
+
 Input splitter
 --------------
 splitter_swap runs the input stage alone with the chop toggling for seven clocks at six DC inputs and
