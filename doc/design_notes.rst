@@ -227,7 +227,7 @@ The swap window below finishes that trial.
 
 Swap window
 -----------
-On branch window (commit 4c597d8), not yet on main, both cell sets' outputs wait on a dump node for
+On branch window (commit 4c597d8, a branch that was later lost and rebuilt as window2, commit 08cc10a), not yet on main, both cell sets' outputs wait on a dump node for
 the first 0.24 us of every clock (tt), timed by a 1 uA ramp on 0.4 pF from the rising clock, and
 reach the capacitors only once the sets have settled. In hand runs of chop_swap on that commit the
 loss's growth fell to 0.017 / 0.013 / -0.017 ns/uA at tt / ss / ff, the sign difference to
