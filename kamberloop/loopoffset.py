@@ -65,12 +65,15 @@ def loop_offset(bits, settle=SETTLE, full_scale=FULL_SCALE):
     return full_scale * (2 * bits[settle:].mean() - 1)
 
 
-def resolution(first_state, settle=SETTLE):
-    """Bound of the mean error that the first state's change over the counted clocks leaves unread."""
+def state_correction(first_state, start=SETTLE):
+    """The mean error, in amperes at the input, that the first state's change from clock start to the
+    end holds and the bits do not show: the first integrator integrates every clock's error, so the
+    bits alone resolve the mean only to one bit in the record."""
     first_state = np.asarray(first_state)
-    if len(first_state) < settle + 2:
+    count = len(first_state) - start
+    if start < 1 or count < 2:
         raise LoopOffsetError("too few clocks to read the first state's change")
-    return ERROR_PER_STATE * abs(first_state[-1] - first_state[settle]) / (len(first_state) - 1 - settle)
+    return ERROR_PER_STATE * (first_state[-1] - first_state[start - 1]) / count
 
 
 def main():
@@ -92,14 +95,14 @@ def main():
         first = state_at_clocks(run, vdd, "i(vu1p)", "i(vu1n)")
         second = state_at_clocks(run, vdd, "i(vu2p)", "i(vu2n)")
         offset = loop_offset(bits)
-        bound = resolution(first[:len(bits)])
+        correction = state_correction(first[:len(bits)])
     except (OSError, TypeError, ValueError) as error:
         raise SystemExit(f"loop_offset: {error}") from None
     print(f"null_offset = {null['offset']:.2f}")
     print(f"null_d1 = {null['d1_null_mv']:.3f}")
     print(f"clocks = {len(bits)}")
-    print(f"loop_offset = {offset * 1e9:.2f}")
-    print(f"loop_resolution = {bound * 1e9:.2f}")
+    print(f"loop_offset_bits = {offset * 1e9:.2f}")
+    print(f"loop_offset = {(offset + correction) * 1e9:.2f}")
     print(f"loop_d1_mean = {first[SETTLE:].mean() * 1e6:.4f}")
     print(f"loop_d2_mean = {second[SETTLE:].mean() * 1e6:.4f}")
 

@@ -16,10 +16,10 @@ AMPLITUDE = 10e-6
 TONE = 5e3
 CLOCK = 1e6
 WARMUP = 10
-# A clamp is taken as engaged once its copy falls this far below its own ratio to the state it copies,
-# whose median over the run stands for the ratio below the limit (about 0.94 at ss, 0.99 at tt).
-CLAMP_BEND = 0.05
-COPY = "@m.xmod.xint{number}.x{cell_set}.xmc4c.msky130_fd_pr__pfet_01v8_lvt[id]"
+# A clamp is taken as engaged once its copy's slope over the largest states falls this far below its
+# slope over the smaller ones. With no mismatch at ss the slope falls by half between 10 and 12 uA.
+CLAMP_BEND = 0.3
+COPY = "i(@m.xmod.xint{number}.x{cell_set}.xmc4c.msky130_fd_pr__pfet_01v8_lvt[id])"
 
 
 def fit(bits, start, tone=TONE, clock=CLOCK, full_scale=FULL_SCALE):
@@ -36,8 +36,9 @@ def fit(bits, start, tone=TONE, clock=CLOCK, full_scale=FULL_SCALE):
     return float(constant), float(np.hypot(sine, cosine))
 
 
-def copy_ratios(run, vdd, number, skip=0):
-    """Each clamped copy of one integrator over the state it copies, at every bit's reading time.
+def copies(run, vdd, number, skip=0):
+    """The state that each clamped copy of one integrator copies and the copy, at every bit's reading
+    time, a pair of arrays for each cell set.
 
     Set a copies the - state while chop is high and the + state while it is low, set b the opposite."""
     names = [COPY.format(number=number, cell_set=cell_set) for cell_set in "ab"]
@@ -50,16 +51,31 @@ def copy_ratios(run, vdd, number, skip=0):
     plus = np.interp(falling, time, run[f"i(vu{number}p)"])
     minus = np.interp(falling, time, run[f"i(vu{number}n)"])
     copied = {"a": np.where(chop, minus, plus), "b": np.where(chop, plus, minus)}
-    return np.concatenate([(np.abs(np.interp(falling, time, run[name])) / copied[cell_set])[skip:]
-                           for cell_set, name in zip("ab", names)])
+    return [(copied[cell_set][skip:], np.abs(np.interp(falling, time, run[name]))[skip:])
+            for cell_set, name in zip("ab", names)]
 
 
-def clamp_bend(ratios):
-    """How far the lowest ratio falls below the median one."""
-    ratios = np.asarray(ratios)
-    if len(ratios) == 0 or not np.all(np.isfinite(ratios)):
-        raise ValueError("no usable copy ratios")
-    return float(np.median(ratios) - ratios.min())
+def slope(states, copy):
+    if np.ptp(states) <= 0:
+        raise ValueError("the states do not move")
+    return np.polyfit(states, copy, 1)[0]
+
+
+def clamp_bend(sets):
+    """How far a cell set's copy flattens over its largest fifth of states against its slope over the
+    lower half, the worse of the sets. A clamp flattens the copy at the top; the mismatch between the
+    copy and the state probe only bends it gently."""
+    bends = []
+    for states, copy in sets:
+        states, copy = np.asarray(states), np.asarray(copy)
+        if len(copy) < 20 or len(states) != len(copy) or not np.all(np.isfinite(copy)):
+            raise ValueError("no usable copies")
+        lower = states <= np.median(states)
+        upper = states >= np.quantile(states, 0.8)
+        bends.append(float(1 - slope(states[upper], copy[upper]) / slope(states[lower], copy[lower])))
+    if not bends:
+        raise ValueError("no cell sets")
+    return max(bends)
 
 
 def main(argv=None):
@@ -70,13 +86,16 @@ def main(argv=None):
         run = rawfile.read(folder / (argv[0] if argv else "mismatch_sine.raw"))
         bits = density.bits(run, vdd)
         constant, amplitude = fit(bits, WARMUP)
-        first = loopoffset.state_at_clocks(run, vdd, "i(vu1p)", "i(vu1n)")[WARMUP:len(bits)]
+        first_all = loopoffset.state_at_clocks(run, vdd, "i(vu1p)", "i(vu1n)")[:len(bits)]
+        first = first_all[WARMUP:]
+        corrected = constant + loopoffset.state_correction(first_all, WARMUP)
         states = {name: run[f"i(vu{name})"][run["time"] > WARMUP / CLOCK]
                   for name in ("1p", "1n", "2p", "2n")}
-        bends = {number: clamp_bend(copy_ratios(run, vdd, number, WARMUP)) for number in (1, 2)}
+        bends = {number: clamp_bend(copies(run, vdd, number, WARMUP)) for number in (1, 2)}
     except (OSError, KeyError, ValueError) as error:
         raise SystemExit(f"sinefit: {error}") from None
-    print(f"dc_term = {constant * 1e9:.1f}")
+    print(f"dc_term_bits = {constant * 1e9:.1f}")
+    print(f"dc_term = {corrected * 1e9:.1f}")
     print(f"gain = {amplitude / AMPLITUDE:.4f}")
     print(f"d1_mean = {first.mean() * 1e6:.3f}")
     for number in (1, 2):

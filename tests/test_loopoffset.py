@@ -32,11 +32,17 @@ def test_missing_or_garbled_null_fails(log):
         loopoffset.printed(log, ("balance1", "balance2"))
 
 
-def test_resolution_follows_the_first_state_change():
-    state = np.zeros(1021)
-    state[-1] = 1e-6
+@pytest.mark.parametrize("change", [1e-6, -2e-6])
+def test_correction_follows_the_first_state_change(change):
+    state = np.zeros(1020)
+    state[-1] = change
     # 12 uA of error a uA of first state, spread over the 1,000 counted clocks
-    assert loopoffset.resolution(state) == pytest.approx(12e-9)
+    assert loopoffset.state_correction(state) == pytest.approx(12e-3 * change)
+
+
+def test_correction_needs_clocks():
+    with pytest.raises(loopoffset.LoopOffsetError):
+        loopoffset.state_correction(np.zeros(21))
 
 
 def sine_stream(constant, amplitude, clocks=410, seed=5):
@@ -64,13 +70,13 @@ def test_fit_needs_two_periods():
 
 
 def clamp_run(limit, chop_first=True, clocks=40):
-    """A run whose + state ramps from 4 to 16 uA while the - state stays at 4 uA, copied through a
-    clamp at limit by both sets, which trade states with the chop at every clock."""
+    """A run whose + state ramps from 4 to 16 uA while the - state ramps from 2 to 6 uA, copied through
+    a clamp at limit by both sets, which trade states with the chop at every clock."""
     time = np.arange(0, clocks * 1e-6, 10e-9)
     clock = np.where((time % 1e-6) < 0.5e-6, 1.8, 0.0)
     chop = np.where(((time // 1e-6) % 2 == 0) == chop_first, 1.8, 0.0)
     plus = 4e-6 + 12e-6 * time / time[-1]
-    minus = np.full_like(time, 4e-6)
+    minus = 2e-6 + 4e-6 * time / time[-1]
     high = chop > 0.9
     copy_a = -np.minimum(np.where(high, minus, plus), limit)
     copy_b = -np.minimum(np.where(high, plus, minus), limit)
@@ -82,14 +88,26 @@ def clamp_run(limit, chop_first=True, clocks=40):
 
 @pytest.mark.parametrize("chop_first", [True, False])
 def test_clamp_bend_seen_only_past_the_limit(chop_first):
-    free = sinefit.clamp_bend(sinefit.copy_ratios(clamp_run(20e-6, chop_first), 1.8, 1))
-    clamped = sinefit.clamp_bend(sinefit.copy_ratios(clamp_run(10e-6, chop_first), 1.8, 1))
-    assert free == pytest.approx(0, abs=1e-9)
+    free = sinefit.clamp_bend(sinefit.copies(clamp_run(20e-6, chop_first), 1.8, 1))
+    clamped = sinefit.clamp_bend(sinefit.copies(clamp_run(10e-6, chop_first), 1.8, 1))
+    assert free == pytest.approx(0, abs=1e-6)
     assert clamped > sinefit.CLAMP_BEND
+
+
+def test_gentle_bends_are_not_a_clamp():
+    # a copy off by its mismatch, or curving gently, does not read as a clamp, in either order
+    states = np.linspace(2e-6, 8e-6, 100)
+    level = (states, 0.93 * states)
+    curved = (states, states * (0.97 - 0.02 * (8e-6 - states) / 6e-6))
+    assert sinefit.clamp_bend([level, curved]) < sinefit.CLAMP_BEND
+    assert sinefit.clamp_bend([curved, level]) < sinefit.CLAMP_BEND
+    clamped = (states, np.minimum(states, 7e-6))
+    assert sinefit.clamp_bend([level, clamped]) > sinefit.CLAMP_BEND
+    assert sinefit.clamp_bend([clamped, level]) > sinefit.CLAMP_BEND
 
 
 def test_missing_copy_fails():
     run = clamp_run(20e-6)
     del run[sinefit.COPY.format(number=1, cell_set="b")]
     with pytest.raises(ValueError):
-        sinefit.copy_ratios(run, 1.8, 1)
+        sinefit.copies(run, 1.8, 1)
