@@ -144,12 +144,18 @@ and one when the machine was shut down. They gave no figure and are not counted.
 
 Offset
 ------
-The offset row judges the mean of 30 mismatch samples plus and minus three standard deviations.
-dc_offset holds the first integrator's capacitors at their common-mode balance and finds the input
-that nulls the differential capacitor current, from static operating points in the four states of
-chop and bit and a short transient with the chop toggling at every clock edge and the bit at every
-second one. Figures are from dc_offset with 30 samples in the clean-clone .ci/run of commit 18e05c3, the
-integrators with the mended leak and the splitter with the timed swap, its units grouped.
+The offset row judges the mean of 30 mismatch samples plus and minus three standard deviations, and
+the offset is what the loop reads at zero input. dc_offset holds both integrators, the D1 stage and
+both dac pairs, with each integrator's difference held by a floating source and its common mode free.
+One transient runs the four states of chop and bit twice, at zero input and with the input stepped,
+and then steps the input and D1 with the chop held. The null is the input and D1 at which both
+integrators' mean differential currents vanish, with the gains of the swapping run (design notes).
+
+The figures below, from the earlier bench that held the first integrator alone, are kept for the
+record. They are from dc_offset with 30 samples in the clean-clone .ci/run of commit 18e05c3, the
+integrators with the mended leak and the splitter with the timed swap, its units grouped, and the
+second integrator unchopped. The offsets of that bench were printed as the null input, the opposite
+sign of what the loop reads.
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +209,110 @@ that the first build's transient read with no mismatch came from the bench, not 
 edge of the old pattern followed a clock with the bit at 1, so every swap lost its 130 ns of the same
 -20 uA integrand, about -327 nA in all. Held chop gave +63 nA and the bit held at either level
 averaged 61.5 nA. The new pattern gives every chop edge each bit state equally.
+
+Whole loop under mismatch
+-------------------------
+``make loop_offset`` runs the modulator at 0 uA for 1,500 clocks from the states of dc_offset's null
+of the same sample, and reads the loop's offset from the density over the last 1,480 clocks with the
+error still held in the first state added back. dc_offset and the loop deck instantiate the same
+devices in the same order, so a sample is the same circuit in both (checked on node voltages at the
+first operating point). The loop runs are on commit e3eb62c (the circuit on main) at tt, and their
+density alone resolves only 27 nA, one bit in the record. The null of the earlier static-gain deck
+(e3eb62c) and of the present deck (commit 2590ba7, the same samples by hand) are given beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt_027C_1v80
+     - Loop, density alone
+     - Loop, with the first state
+     - dc_offset, static gains
+     - dc_offset, gains of the swapping run
+   * - nominal
+     - -54.1 nA
+     - -47.0 nA
+     - -55.7 nA
+     - -65.7 nA
+   * - sample 1
+     - -54.1 nA
+     - -65.6 nA
+     - -54.1 nA
+     - -64.1 nA
+   * - sample 2
+     - -135.1 nA
+     - -141.1 nA
+     - -172.9 nA
+     - -204.0 nA
+   * - sample 3
+     - -54.1 nA
+     - -61.8 nA
+     - -2.6 nA
+     - -3.9 nA
+
+The bench and the loop agree within about 60 nA a sample, which is within the row's margin but far
+more than the loop's resolution. The bench averages each chop phase over both bit states, while at
+zero input the loop's bitstream is close to 1010 and can lock to the chop, so a gain that differs
+between the phases (F1) acts on the dac's ±20 uA. That is the likely cause and is not proven. The
+runs took 1 h 55 min to 2 h 5 min of one thread each on a loaded machine.
+
+``make mismatch_sine`` runs a -6 dBFS 5 kHz sine for 410 clocks with five mismatch samples at
+ss_n40C_1v62, and fits the last 400 bits with the sine and a constant (schematic, the circuit of
+commit e3eb62c run on commit fb3fb04; the post script of commit 6ae231e was run by hand on the raw
+files after the first post script failed on the saved vectors' names). The DC term adds back the
+error held in the first state, since 400 bits alone resolve 100 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - DC term
+     - Gain
+     - Mean D1
+     - First states
+     - Second states
+     - Clamp
+   * - 1
+     - -100.6 nA
+     - 0.929
+     - -0.09 uA
+     - 2.67 to 6.51 uA
+     - 2.89 to 4.89 uA
+     - not engaged
+   * - 2
+     - -114.7 nA
+     - 0.974
+     - -0.24 uA
+     - 4.16 to 6.60 uA
+     - 2.61 to 3.78 uA
+     - not engaged
+   * - 3
+     - -81.3 nA
+     - 0.956
+     - -0.23 uA
+     - 3.41 to 6.20 uA
+     - 3.56 to 5.27 uA
+     - not engaged
+   * - 4
+     - +281.1 nA
+     - 1.045
+     - +0.67 uA
+     - 3.21 to 8.18 uA
+     - 2.14 to 4.61 uA
+     - not engaged
+   * - 5
+     - -126.2 nA
+     - 0.983
+     - -0.06 uA
+     - 2.81 to 5.88 uA
+     - 1.99 to 3.91 uA
+     - not engaged
+
+Before the second integrator was chopped, the same run on three samples (commit 09ab953, review runs)
+read DC terms of +246, +350 and -884 nA, gains of 0.948 to 0.979, a mean D1 of 0.38 to 2.02 uA and
+first states down to 1.85 uA. Chopping it brought the mean D1 within 0.67 uA and the DC terms within
+-126 to +281 nA, while the gain still spreads from 0.93 to 1.05, more than the fit's resolution of
+about 1.4 %, for a reason not found. The nominal run at ss was stopped by its time-out on the loaded
+machine and is not recorded. Each run took about 40 minutes of one thread.
 
 Swap and integrator benches
 ---------------------------
