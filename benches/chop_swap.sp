@@ -96,7 +96,15 @@ option num_threads=1
 * trapezoidal rule rings without decay in the current of a capacitor held by a source.
 
 * nulls: chop and bit take their four states in the first 4 us, then 20 mV more common mode
+* The short mode lifts the truncation-error control here, since the nulls are read from settled
+* states. That moved the nulls by less than 1 nA at nominal and took the run from 3,636 to 698
+* iterations.
+let isshort = @vshort[dc]
+set isshort = $&isshort
 option reltol=1e-4 abstol=1e-14 vntol=1e-8 method=gear
+if $isshort > 0.5
+  option trtol=1000
+end
 save i(vhp) i(vhn) v(short)
 tran 1n 5u 0 50n
 let diff = i(vhp) - i(vhn)
@@ -116,16 +124,23 @@ let swap_null_0 = null0 * 1e9
 let swap_null_1 = null1 * 1e9
 let vbal = 0.73 - total_low * 0.02 / (total_high - total_low)
 let stop = 81u - 67.95u * v(short)[0]
+let limit = 10n + 40n * v(short)[0]
+let tolerance = 1e-4 + 1e-4 * v(short)[0]
 print vbal swap_null_0 swap_null_1
 set null0 = $&null0
 set null1 = $&null1
 set vbal = $&vbal
 set stop = $&stop
+set limit = $&limit
+set tolerance = $&tolerance
 
 * A swap's loss is a tenth of a millivolt on a 0.73 V node, below the default tolerance's error.
 * Against reltol 1e-5 the figures at 1e-4 moved by at most 0.05 ns, and a 5 ns step limit matched 10 ns.
 * With a 50 ns limit and each phase's null in the swap run, the full stimulus's sign difference read
 * -1.62 ns against -2.93 ns, far more than the nulls' 70 nA can move it, so the runs keep 10 ns.
+* The short stimulus's runs are mostly spent on the chop edges, and with a 50 ns limit and reltol
+* 2e-4 its direction difference moved by at most 0.05 ns over the nominal circuit and six mismatch
+* samples at tt, so the short mode takes those.
 * reset drops the save list and the options.
 alterparam probe=0
 alterparam rhold=1e15
@@ -133,17 +148,17 @@ alterparam vic=$vbal
 alterparam null0=$null0
 alterparam null1=$null1
 reset
-option reltol=1e-4 abstol=1e-14 vntol=1e-8
+option reltol=$tolerance abstol=1e-14 vntol=1e-8
 save v(v1p) v(v1n) i(vu1p) i(vu1n) v(chop) v(bit) i(vsen) v(short)
-tran 1n $stop 0 10n
+tran 1n $stop 0 $limit
 write swap.raw
 
 alterparam chopamp=0
 alterparam null1=$null0
 reset
-option reltol=1e-4 abstol=1e-14 vntol=1e-8
+option reltol=$tolerance abstol=1e-14 vntol=1e-8
 save v(v1p) v(v1n) i(vu1p) i(vu1n) v(chop) v(bit) i(vsen) v(short)
-tran 1n $stop 0 10n
+tran 1n $stop 0 $limit
 write held.raw
 .endc
 .end

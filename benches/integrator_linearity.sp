@@ -1,6 +1,6 @@
 kamber-loop integrator gain against its own state, both integrators, capacitors held
 .include ../circuits/integrator.sp
-.param short=0 settle=4u
+.param short=0 settle={4u-3u*short}
 
 vdd vdd 0 {vdd}
 
@@ -28,6 +28,10 @@ Id2 x2n x2p dc 0
 
 * mode flag, short = 1 for the sampled rows' three-point sweep, and the length of each static step
 * At 4 us a step the figures matched those at 8 us within 1e-5 %, where 0.5 us left a tilt of 0.03 %.
+* The short mode takes 1 us steps with the truncation-error control lifted, since every figure is
+* read from a settled step and most of the run went into the restarts after each alter. Against
+* 4 us steps at the full control, the phase tilts of the nominal circuit and six mismatch samples at
+* tt moved by at most 0.015 %, at about a third of the iterations.
 Vshort short 0 dc {short}
 Vsettle settle 0 dc {settle}
 
@@ -86,6 +90,10 @@ let supply = @vdd[dc]
 set supply = $&supply
 let hold = @vsettle[dc]
 set hold = $&hold
+
+* The short mode stops each step 1 ns before the probes' repeating breakpoint. With the relaxed step
+* control a stop that fell on that breakpoint was missed and the run went on to its end.
+let early = 1n * isshort
 if $isshort > 0.5
   set passes = ( 1 )
   set points = ( 0 6 -6 )
@@ -106,6 +114,9 @@ save i(v.xq1p.vi) i(v.xq1n.vi) i(v.xq2p.vi) i(v.xq2n.vi)
 foreach pass $passes
   if $pass = 1
     option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear
+    if $isshort > 0.5
+      option trtol=1000
+    end
   else
     option reltol=1e-5 abstol=1e-14 vntol=1e-8 method=gear
   end
@@ -120,7 +131,8 @@ foreach pass $passes
   alter id1 dc = 0
   alter id2 dc = 0
   let clock = hold
-  set until = $&clock
+  let until = clock - early
+  set until = $&until
   stop when time = $until
   tran 1n $length 0 $tmax
   set first = 1
@@ -161,7 +173,8 @@ foreach pass $passes
       end
       if $first = 0
         let clock = clock + hold
-        set until = $&clock
+        let until = clock - early
+        set until = $&until
         stop when time = $until
         resume
       end
@@ -179,7 +192,8 @@ foreach pass $passes
     alter vc1 dc = $balance1
     alter vc2 dc = $balance2
     let clock = clock + hold
-    set until = $&clock
+    let until = clock - early
+    set until = $&until
     stop when time = $until
     resume
     let last = length(time) - 1
@@ -271,7 +285,8 @@ foreach pass $passes
       if $n = 0
         alter id1 dc = 1.5u
         let clock = clock + hold
-        set until = $&clock
+        let until = clock - early
+        set until = $&until
         stop when time = $until
         resume
         let last = length(time) - 1
@@ -286,7 +301,8 @@ foreach pass $passes
         let null_plus = (up1p - down1p) * i(vo1p)[last] - (up1n - down1n) * i(vo1n)[last]
         alter id1 dc = -1.5u
         let clock = clock + hold
-        set until = $&clock
+        let until = clock - early
+        set until = $&until
         stop when time = $until
         resume
         let last = length(time) - 1
@@ -310,7 +326,8 @@ foreach pass $passes
       alter id1 dc = $above1
       alter id2 dc = 0.5u
       let clock = clock + hold
-      set until = $&clock
+      let until = clock - early
+      set until = $&until
       stop when time = $until
       resume
       let last = length(time) - 1
@@ -321,7 +338,8 @@ foreach pass $passes
       alter id1 dc = $below1
       alter id2 dc = -0.5u
       let clock = clock + hold
-      set until = $&clock
+      let until = clock - early
+      set until = $&until
       stop when time = $until
       resume
       let last = length(time) - 1
