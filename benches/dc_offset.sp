@@ -49,7 +49,10 @@ Xbit2 bitn 0 0 vdd vdd bit sky130_fd_sc_hd__inv_2
 
 .control
 option num_threads=1
-tran 10n 14u
+
+* A 50 ns step limit moved the offsets of two samples at tt by 0.9 and 3.2 nA against 10 ns, and
+* 25 ns by 0.8 and 3.9 nA, while a run took less than half the time.
+tran 10n 14u 0 50n
 let first = i(vd1)
 let second = i(vd2)
 
