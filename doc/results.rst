@@ -469,6 +469,33 @@ so the loop coefficient moves by roughly -6 % and +6 % at ss and ff before the M
 against 3.2, and dc_density 22 minutes at tt. integrator_gain, startup, integrator_linearity and the
 whole-loop benches were not run on that commit.
 
+The trial merge of the window with the whole-loop dc_offset (branch window_loop, commit be6a8f2) was
+run with six mismatch samples at tt (``signoff sim ... dc_offset --samples 6 --seed 1``), beside ten
+samples of main's circuit from the same seed (commit dbbcb37). Adding the window changes the order of
+the devices, so a sample number is not the same circuit in the two decks, and only the spreads compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt_027C_1v80
+     - Offsets of the samples
+     - Mean ± 3 sigma
+     - Largest per-phase offset, its residual
+   * - plain swap, 10 samples
+     - -60, -12, -99, -39, -380, -107, -364, -37, -47, +139 nA
+     - -566 to +364 nA
+     - 26.4 uA, -380 nA (1.4 %)
+   * - swap window, 6 samples
+     - +52, -122, -242, -42, +75, -39 nA
+     - -403 to +297 nA
+     - 19.8 uA, -242 nA (1.2 %)
+
+The residual that chopping leaves is about the same share of each sample's per-phase offset with and
+without the window, so the unequal swap losses of the two sets are not what sets it. The window's
+decks take 1.6 to 6 times as long (a dc_offset sample 117 to 151 s against 69 to 92 s in the same
+hand runs), which CI cannot carry at 90 runs a bench. The plain swap stays on main. The window's
+mismatch spectra were not run, because its 2,048-clock run would take more than the working session.
+
 Crossings
 ---------
 ``make crossings`` (schematic, no mismatch, commits 32e9abf and 77964d5, circuit of commit 12b3b2a):
