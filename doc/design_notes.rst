@@ -371,3 +371,13 @@ steps. Each swap loses part of every clock's integrand, the offsets' as much as 
 understated the offset by the share the swaps leave (0.856 at tt). The deck now repeats the swapping
 period with the input stepped, takes both gains from the two periods, and scales the static D1 steps
 by the same share. Nominal at tt moved from -55.7 to -65.7 nA, and a run takes about 80 s.
+
+CI past its half hour
+---------------------
+The clean-clone CI of the whole-loop offset bench and the two sampled integrator rows took 84 minutes.
+With eight runs side by side a dc_offset sample took about 95 s and a short chop_swap sample about
+120 s, and each bench runs 90 times. dc_offset's transient was held to 10 ns steps by ngspice's
+default step limit. A 50 ns limit moved two samples' offsets at tt by 0.9 and 3.2 nA and took a run
+to less than half the time. In the same CI integrator_gain stopped at its 10-minute time-out at
+ss_n40C_1v62: every static point there needs gmin stepping, and its second pass at reltol 1e-5 alone
+takes about five minutes. Its time-out is now 25 minutes.
