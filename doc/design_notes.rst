@@ -381,3 +381,16 @@ default step limit. A 50 ns limit moved two samples' offsets at tt by 0.9 and 3.
 to less than half the time. In the same CI integrator_gain stopped at its 10-minute time-out at
 ss_n40C_1v62: every static point there needs gmin stepping, and its second pass at reltol 1e-5 alone
 takes about five minutes. Its time-out is now 25 minutes.
+
+Short linearity stops missed with relaxed step control
+------------------------------------------------------
+The sampled rows' short modes were sped up by lifting the truncation-error control where figures are
+read from settled states (the nulls of chop_swap, every static step of integrator_linearity), by 1 us
+steps in integrator_linearity and by a 50 ns step limit at reltol 2e-4 in chop_swap's two runs. With
+1 us steps integrator_linearity's short mode then missed its stop at 15 us: ngspice warned that the
+stop would set a breakpoint in the past, ran on to the end, and every later figure failed on a
+division by zero. Each stop fell on the probes' repeating breakpoint at the end of the step, which we
+take to be the cause. The stops now come 1 ns before that breakpoint. Against the old short modes
+the swap direction moved by at most 0.049 ns and the phase tilts by at most 0.015 % over the nominal
+circuit and six samples at tt, and a short run takes about half the time (hand runs, commit 5428fe3
+against dbbcb37).
