@@ -394,3 +394,25 @@ take to be the cause. The stops now come 1 ns before that breakpoint. Against th
 the swap direction moved by at most 0.049 ns and the phase tilts by at most 0.015 % over the nominal
 circuit and six samples at tt, and a short run takes about half the time (hand runs, commit 5428fe3
 against dbbcb37).
+
+Larger cell-set devices against the loop offset
+-----------------------------------------------
+Doubling W and L of the geometric-mean cells' lvt units and of the squarer/divider's lvt units (four
+times the area at the same W/L, with the bypass capacitors grown to keep their ratio) cut dc_offset's
+sigma from 158 to 104 nA at tt and from 227 to 176 nA at ss (ten samples, seed 1, schematic, trial
+commit fe9074e on branch big_units), so ss still misses ±400 nA. Doubling the state transistors alone
+changed nothing. The larger gates and bypass capacitors dropped the buffered diode's phase margin to
+36.5 degrees and the divider's at (iy 8, ix 1) to 38 degrees at tt, below their 45-degree rows, and
+the swap-loss sign difference grew to -11 ns, so the sizes are not on main. They would need new
+compensation of both follower loops, which was not tried.
+
+A least-squares split of the ten samples' figures puts the offset at about 1.2 to 1.7 times the mean
+of the two chop phases' offsets plus 9 to 14 nA for each mV of D1 at the null. The D1 null spreads by
+about 11 mV (sigma) in every variant, and carries about half of the offset at ss. The D1 stage is
+neither chopped nor large (lvt w = 0.42, l = 4.2 copies of the state and 2/2 pfet mirrors, about 1 uA
+each), so its current offset into the second integrator's input is nulled by D1, and the first
+integrator's finite gain refers that D1 to the input. The scaling of the per-phase spread with the
+units' areas puts about 45 % of its variance in the geometric-mean cells and little in the
+squarer/divider, so most of the rest sits in devices not resized here, most likely the output
+mirrors, whose currents nearly cancel on the capacitor. Chopping the D1 stage with the sets and
+enlarging the output mirrors are the next steps. Neither was tried.
