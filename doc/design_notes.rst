@@ -416,3 +416,20 @@ units' areas puts about 45 % of its variance in the geometric-mean cells and lit
 squarer/divider, so most of the rest sits in devices not resized here, most likely the output
 mirrors, whose currents nearly cancel on the capacitor. Chopping the D1 stage with the sets and
 enlarging the output mirrors are the next steps. Neither was tried.
+
+Squarer/divider drain follower out of headroom at ss
+----------------------------------------------------
+XC2 holds M2's drain one native VGS below n3, level with M3's drain, while its own drain p2 is the
+output mirror's gate, one lvt pfet VSG below the supply. At ss_n40C_1v62 the mirror's VSG (0.81 V at
+13 uA) and M2's gate (0.90 V) nearly fill 1.62 V, so XC2 leaves saturation above about 9 uA and the
+headroom bench reads -72 mV at +10 uA. A trial (branch headroom, commit 888c61f) took XC2's gate from
+fb at l = 0.9, which puts M2's drain about 0.2 V lower at ss and leaves it almost in place at ff,
+where the native follower's VGS is near zero. XC2 then reads +87 mV at +10 uA, and the cell's phase
+margin and the swap figures stay within a few percent at tt and ss. Moving M2's drain off M3's level
+also changed the leak, which turned negative in the second integrator at ff (-0.078 %), so
+integrator_gain gives no figure there and the trial is not on main. With XC2 mended the output
+mirror mains XP1 to XP3 read 19 to 30 mV at ss. Wider mains or a lower cascode line take their
+headroom from the input cascode XP1c, which is already short at ff (-71 mV), and moving every core
+drain down pushed M1 and M3 towards triode at ff. A cascode line that follows the mirror current is
+the next thing to try. The bench also reads -201 mV at -15 uA on the input stage's common-mode
+source cascode at ss, where the x- node sits at 1.25 V behind the minimum chop switch.
