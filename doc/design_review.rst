@@ -228,7 +228,8 @@ with its failing case, its severity, the fix and the bench or run that covers it
      - serious
      - Both benches find each sample's own balance in each chop phase, and rows of our own hold the
        swap direction and each phase's tilt over 30 samples. The swap window, which cuts the loss and
-       so its mismatch, is judged against the plain swap on mismatch spectra.
+       so its mismatch, gave the whole-loop offset no gain in six samples and slows every deck 1.6 to
+       6 times, so the plain swap stays. Both sampled rows still miss and are listed.
      - chop_swap and integrator_linearity with samples; make spectrum SAMPLES=2
    * - F2
      - A model built from cell step responses sees a constant swap loss only, which leaves it about
@@ -250,7 +251,10 @@ with its failing case, its severity, the fix and the bench or run that covers it
      - serious
      - dc_offset holds both integrators' differences with their common modes free and solves for the
        input and D1 at which both mean differential currents vanish; the second integrator is chopped.
-     - dc_offset (offset, 30 samples, every corner); make loop_offset against whole-loop runs
+       The whole-loop offset still misses at 3 sigma. About half of it at ss follows the D1 null that
+       the unchopped D1 stage sets, the rest the cell sets' per-phase offsets (design notes).
+     - dc_offset (offset, 30 samples, every corner); make loop_offset against whole-loop runs; the
+       offset row is listed in signoff/pending
    * - F5
      - The density row (0.02, about 0.8 uA at the input) and a single SNDR comparison cannot show that
        the model follows the transistors to the 7 nA that 60 dB allows.

@@ -537,7 +537,7 @@ Crossings
      - stopped at its time-out
      - 46.6 / 47.8 dB
      - 47.4 / 57.0 dB
-     - stopped at its time-out
+     - 41.8 / 43.9 dB
    * - splitter_offset chopped offset, nominal
      - 75.1 nA
      - 69.3 nA
@@ -552,17 +552,19 @@ Crossings
      - 0.745
      - 0.740
      - 0.745
-     - stopped unfinished
+     - 0.750
    * - startup (100 us)
      - 12.2 us
-     - not run
-     - not run
-     - not run
+     - SSHOT
+     - 10.68 us
+     - 9.42 us
 
 Slow and cold with MIM and resistors high is the ss corner itself. No block stopped working or missed
 a row where it ran. The two integrator_gain runs at -40 C stopped at their time-out on a machine
-loaded 14 on 8 cores, and they, start-up at three crossings and dc_density at fast and cold remain to
-be run.
+loaded 14 on 8 cores. The cases left out then were run by hand on commit 47c3812, the circuit of
+commit dbbcb37 (``signoff sim`` of integrator_gain, dc_density and startup with ``--at temp=-40``,
+``--at vdd=1.62`` or ``--at temp=85``, one job at a time). integrator_gain at slow and cold is the
+ss corner, whose time-out is now 25 minutes, and CI runs it.
 
 Recovery
 --------
