@@ -555,7 +555,7 @@ Crossings
      - 0.750
    * - startup (100 us)
      - 12.2 us
-     - SSHOT
+     - 13.18 us
      - 10.68 us
      - 9.42 us
 
