@@ -151,6 +151,44 @@ One transient runs the four states of chop and bit twice, at zero input and with
 and then steps the input and D1 with the chop held. The null is the input and D1 at which both
 integrators' mean differential currents vanish, with the gains of the swapping run (design notes).
 
+dc_offset with 30 samples at each corner, in the clean-clone ``.ci/run`` of commit e1d7f44
+(schematic, the deck with its 50 ns step limit). The per-phase figures are the standard deviation of
+offset_chop0 times three, and offset_chop1 is within 0.3 uA of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean, sigma
+     - Mean ± 3 sigma
+     - Samples' extremes
+     - Each chop phase, 3 sigma
+     - D1 at the null, sigma
+   * - tt_027C_1v80
+     - -61.7 nA, 125.8 nA
+     - -439 to +316 nA
+     - -504 and +263 nA
+     - 21.0 uA
+     - 9.1 mV
+   * - ss_n40C_1v62
+     - -90.5 nA, 193.1 nA
+     - -670 to +489 nA
+     - -704 and +252 nA
+     - 24.3 uA
+     - 9.8 mV
+   * - ff_085C_1v98
+     - -60.2 nA, 108.9 nA
+     - -387 to +266 nA
+     - -431 and +163 nA
+     - 19.9 uA
+     - 8.9 mV
+
+The row's ±400 nA is met at ff only, and the ±200 nA stretch nowhere. The nominal circuit reads about
+-65 nA, most of it the sensor's 10 MOhm leak. The rest is mismatch, in two parts of about equal size
+at ss: a few percent of each sample's per-phase offset, which chopping does not cancel, and the D1 at
+which the unchopped D1 stage balances the second integrator, referred to the input by the first
+integrator's finite gain (design notes, where the attempts are given).
+
 The figures below, from the earlier bench that held the first integrator alone, are kept for the
 record. They are from dc_offset with 30 samples in the clean-clone .ci/run of commit 18e05c3, the
 integrators with the mended leak and the splitter with the timed swap, its units grouped, and the
