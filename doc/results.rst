@@ -184,7 +184,7 @@ offset_chop0 times three, and offset_chop1 is within 0.3 uA of it.
      - 8.9 mV
 
 The row's ±400 nA is met at ff only, and the ±200 nA stretch nowhere. The nominal circuit reads about
--65 nA, most of it the sensor's 10 MOhm leak. The rest is mismatch, in two parts of about equal size
+-65 nA, about the size of the sensor leak line of the budget below. The spread is mismatch, in two parts of about equal size
 at ss: a few percent of each sample's per-phase offset, which chopping does not cancel, and the D1 at
 which the unchopped D1 stage balances the second integrator, referred to the input by the first
 integrator's finite gain (design notes, where the attempts are given).
