@@ -804,11 +804,12 @@ two columns, signoff runs for the last two):
 
 Run times
 ---------
-Wall time of each bench in the clean-clone ``.ci/run`` of commit 18e05c3, on 8 cores that it shared
-with the full spectrum run and with two bench runs of a trial, so every figure is somewhat slower than
-on an idle machine. The spec group took 24.2 minutes and the whole ``.ci/run`` 24.4 minutes, inside
-the 30 minutes that we allow it. dc_density is the 221-clock whole-modulator deck (221 us of transient
-at the default tolerance).
+Wall time of each bench in the clean-clone ``.ci/run`` of commit e1d7f44, which took 88.7 minutes on
+8 cores that it shared with three 2,048-clock spectrum runs, so the machine carried 11 to 13 jobs and
+every figure is about two to three times the time of a run alone. The project's CI of commit dbbcb37
+took 84 minutes. Both are far over the 30 minutes that we allow (listed as ci_time in
+signoff/pending). The times are taken from each run folder's first and last file, and the total is
+the sum over the bench's jobs.
 
 .. list-table::
    :header-rows: 1
@@ -817,50 +818,68 @@ at the default tolerance).
      - Jobs
      - Mean, minutes
      - Longest, minutes
-   * - dc_density
-     - 3
-     - 13.7
-     - 14.7
-   * - dc_conversion (three inputs, run as three jobs by its command)
-     - 1
-     - 9.5
-     - 9.5
-   * - startup
-     - 3
-     - 7.3
-     - 7.6
-   * - integrator_linearity
-     - 3
-     - 4.9
-     - 6.2
-   * - integrator_gain
-     - 3
-     - 3.8
-     - 5.0
-   * - chop_swap (reltol 1e-4)
-     - 3
-     - 3.2
-     - 3.5
-   * - supply
-     - 1
-     - 2.8
-     - 2.8
-   * - splitter_swap
-     - 3
-     - 2.4
-     - 2.7
+     - Total, minutes
+   * - chop_swap (3 full at reltol 1e-4, 90 short)
+     - 93
+     - 1.6
+     - 10.7
+     - 152
    * - dc_offset
      - 90
-     - 0.6
-     - 1.0
+     - 1.4
+     - 2.0
+     - 123
+   * - integrator_linearity (3 full, 90 short)
+     - 93
+     - 1.3
+     - 10.0
+     - 117
+   * - dc_density
+     - 3
+     - 36.6
+     - 39.9
+     - 110
+   * - startup
+     - 3
+     - 20.7
+     - 22.1
+     - 62
+   * - dc_conversion (three inputs, run as three jobs by its command)
+     - 1
+     - 28.3
+     - 28.3
+     - 28
+   * - integrator_gain
+     - 3
+     - 6.8
+     - 9.7
+     - 20
+   * - splitter_swap
+     - 3
+     - 5.5
+     - 6.3
+     - 17
    * - splitter_offset
      - 90
-     - under 0.1
      - 0.1
+     - 0.2
+     - 9
+   * - supply
+     - 1
+     - 8.3
+     - 8.3
+     - 8
    * - comparator_step, geometric_mean_sweep and the three loop benches
      - 15
-     - under 0.4
-     - 0.4
+     - under 1
+     - 0.9
+     - 4
+
+The three sampled benches take about 60 % of the total. Their short modes were cut to about half
+their former time (design notes), dc_offset to less than half with its 50 ns step limit, and
+integrator_gain's time-out was raised to 25 minutes after it stopped at 10 minutes at ss in the
+project's CI. The earlier table, from the clean-clone run of commit 18e05c3 before the sampled rows,
+had the spec group at 24.2 minutes.
 
 The clean-clone run of commit 1c247e1 had taken 43.6 minutes, its dc_density 19 to 24 minutes a
 corner. A 20-clock profile of dc_density at tt (hand run, default tolerance) put almost all of that
