@@ -21,42 +21,43 @@ noise.
 
 ## Results
 
-All figures below come from the schematic: transistor netlists with junction areas and
-estimated wire loads, simulated in ngspice with the kit's models. Each names the run that made it:
-"signoff run" is `signoff run signoff/kamber_loop.toml` on these circuits, and "hand run" is a
-`signoff sim` of one bench, or a scratch bench, run outside CI.
+Every figure below comes from the schematic: transistor netlists with junction areas and estimated
+wire loads, simulated in ngspice with the kit's models. No layout is extracted yet, and the model is
+not built. "CI" is the clean-clone `.ci/run` of commit e1d7f44 (`signoff run
+signoff/kamber_loop.toml`), which ended SIGNOFF OPEN. "Hand run" is a `signoff sim` of one bench or a
+make target outside CI. Rows marked *missed* fail and stand in `signoff/pending` with their attempts.
 
 | Figure | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Limit | Run |
 |---|---|---|---|---|---|
-| Density at -15 / 0 / +10 uA DC, 200 clocks | 0.125 / 0.500 / 0.750 | | | error at most 0.03 | signoff run, dc_conversion |
-| Density at +10 uA DC, 200 clocks | 0.745 | 0.750 | 0.745 | 0.72 to 0.78 | signoff run, dc_density |
-| Geometric-mean error, 4 to 16 uA grid | 1.35 % | 2.20 % | 4.17 % | at most 5 % | signoff run, geometric_mean_sweep |
-| Comparator delay, 1 uA step | 18.9 ns | 22.5 ns | 16.3 ns | at most 50 ns | signoff run, comparator_step |
-| Squarer/divider phase margin, worst (Iy, Ix) pair | 60.8 deg | 62.4 deg | 60.9 deg | at least 45 deg | signoff run, squarer_divider_loop |
-| Buffered-diode phase margin | 59.3 deg | 63.6 deg | 60.9 deg | at least 45 deg | signoff run, buffered_diode_loop |
-| Comparator loop phase margin, worst sign | 64.0 deg | 103.2 deg | 59.0 deg | at least 45 deg | signoff run, comparator_loop |
-| Start-up from a supply ramp | 11.2 us | 12.3 us | 9.9 us | at most 100 us | signoff run, startup |
-| Offset, mean ± 3 sigma of 30 mismatch samples | -9 to +129 nA | -46 to +181 nA | +37 to +70 nA | ±400 nA (stretch ±200 nA) | signoff run, dc_offset |
-| First and second integrator DC gain | 43.7 / 45.2 dB | 49.1 / 48.9 dB | 45.6 / 54.8 dB | at least 40 dB (our own rows) | signoff run, integrator_gain |
-| First integrator gain bow over the -6 dBFS states | 0.10 % | 0.48 % | 0.34 % | at most 1.5 % (our own row) | signoff run, integrator_linearity |
-| Swap loss, its growth | 138 ns, 0.74 ns/uA | 134 ns, 0.77 ns/uA | 156 ns, 1.02 ns/uA | growth at most 0.15 ns/uA (our own row) | signoff run, chop_swap at reltol 1e-4 |
-| Swap loss difference, rising against falling chop / positive against negative integrand | 0.15 / -2.37 ns | -0.15 / -2.81 ns | 0.08 / -2.51 ns | at most 1.5 ns (our own rows) | signoff run, chop_swap at reltol 1e-4 |
-| Splitter swap second harmonic at -6 dBFS | -74.5 dBc | -74.7 dBc | -73.7 dBc | at most -71 dBc (our own row) | signoff run, splitter_swap |
-| Splitter offset in each chop phase, 3 sigma of 30 samples | -1.38 to +1.27 uA | -1.57 to +1.46 uA | -1.26 to +1.16 uA | ±1 uA (our own row) | signoff run, splitter_offset |
-| Modulator supply current, 1.8 V | 563.7 uA | | | at most 600 uA with the decimator | signoff run, supply (modulator_current) |
-| SNDR, -6 dBFS at 1953 Hz, 2,048 clocks, reltol 1e-4 | 56.2 dB (attempt 5) | | | 60 dB target on transistors | hand run, make spectrum RECORD=2048 CYCLES=4 on commit eb5eace |
-| SNDR, -6 dBFS at 1221 Hz, 4,096 clocks, reltol 1e-4 | 44.6 dB (attempt 4) | | | 60 dB target on transistors | hand run, make spectrum on commit eb5eace |
+| Density at -15 / 0 / +10 uA DC, 200 clocks | 0.125 / 0.505 / 0.745 | | | error at most 0.03 | CI, dc_conversion |
+| Density at +10 uA DC, 200 clocks | 0.745 | 0.745 | 0.745 | 0.72 to 0.78 | CI, dc_density |
+| Offset of the whole loop, mean ± 3 sigma of 30 mismatch samples | -439 to +316 nA, *missed* | -670 to +489 nA, *missed* | -387 to +266 nA | ±400 nA (stretch ±200 nA) | CI, dc_offset |
+| Geometric-mean error, 4 to 16 uA grid | 1.35 % | 2.20 % | 4.17 % | at most 5 % | CI, geometric_mean_sweep |
+| Comparator delay, 1 uA step | 18.9 ns | 22.5 ns | 16.3 ns | at most 50 ns | CI, comparator_step |
+| Squarer/divider phase margin, worst (Iy, Ix) pair | 60.8 deg | 62.4 deg | 60.9 deg | at least 45 deg | CI, squarer_divider_loop |
+| Buffered-diode phase margin | 59.3 deg | 63.6 deg | 60.9 deg | at least 45 deg | CI, buffered_diode_loop |
+| Comparator loop phase margin, worst sign | 64.0 deg | 103.2 deg | 59.0 deg | at least 45 deg | CI, comparator_loop |
+| Start-up from a supply ramp | 11.2 us | 12.2 us | 9.9 us | at most 100 us | CI, startup |
+| Modulator supply current, 1.8 V | 563.2 uA | | | at most 600 uA with the decimator | CI, supply (modulator_current) |
+| First and second integrator DC gain | 43.7 / 45.2 dB | 49.1 / 48.9 dB | 45.6 / 54.8 dB | at least 40 dB (our own rows) | CI, integrator_gain |
+| First integrator gain bow over the -6 dBFS states | 0.10 % | 0.46 % | 0.32 % | at most 1.5 % (our own row) | CI, integrator_linearity |
+| First integrator tilt in each chop phase, 3 sigma of 30 samples | ±5.4 / ±5.9 %, *missed* | ±10.4 / ±11.2 %, *missed* | ±6.5 / ±7.4 %, *missed* | ±0.7 % (our own rows) | CI, integrator_linearity short mode |
+| Swap-loss growth with the integrand | 0.73 ns/uA, *missed* | 0.77 ns/uA, *missed* | 1.00 ns/uA, *missed* | ±0.15 ns/uA (our own row) | CI, chop_swap at reltol 1e-4 |
+| Swap-loss difference, rising against falling chop / positive against negative integrand | 0.12 / -1.64 ns | 0.04 / -1.07 ns | -0.15 / -2.67 ns, *missed* | ±1.5 ns (our own rows) | CI, chop_swap at reltol 1e-4 |
+| Swap-loss direction difference, 3 sigma of 30 samples | -2.3 to +5.5 ns, *missed* | -45.6 to +44.6 ns, *missed*, not resolved | -3.1 to +6.1 ns, *missed* | ±1.5 ns (our own row) | CI, chop_swap short mode |
+| Splitter swap second harmonic at -6 dBFS | -74.5 dBc | -74.7 dBc | -73.7 dBc | at most -71 dBc (our own row) | CI, splitter_swap |
+| Splitter offset in each chop phase, 3 sigma of 30 samples | -1.38 to +1.27 uA, *missed* | -1.57 to +1.46 uA, *missed* | -1.26 to +1.16 uA, *missed* | ±1 uA (our own row) | CI, splitter_offset |
+| SNDR, -6 dBFS at 1953 Hz, 2,048 clocks, reltol 1e-4 | 56.2 dB, *missed* | | | 60 dB target on transistors | hand run, make spectrum RECORD=2048 CYCLES=4 on commit eb5eace |
+| SNDR, -6 dBFS at 1221 Hz, 4,096 clocks, reltol 1e-4 | 44.6 dB, *missed* | | | 60 dB target on transistors | hand run, make spectrum on commit eb5eace |
 
-The signoff run is the clean-clone `.ci/run` of commit 18e05c3, which ended SIGNOFF OPEN in 24.4
-minutes on 8 cores that it shared with the full spectrum run and two bench runs of a trial. The
-input splitter's matched units are now grouped into kit devices with m and mult, which leaves the
-circuit as it was at nominal and draws the same mismatch statistics, and takes the whole-modulator
-decks to about half their former time. The swap-loss growth, the swap-loss sign difference and the
-splitter's per-phase offset miss their rows, and stand in `signoff/pending` with the transistor SNDR,
-the supply (which waits for the decimator's share) and the other open items: the model, the
-decimator and its flow, the layout and the datasheet are not built yet.
-doc/results.rst holds the long runs, the offset budget line by line, each block's supply current and
-each bench's run time.
+The whole-loop offset holds both integrators, the D1 stage and both dac pairs at the loop's own null
+with each sample's mismatch. About half of it at ss follows the unchopped D1 stage, and the rest is
+the share of the first integrator's per-phase offsets (about 21 uA at 3 sigma) that chopping leaves.
+Three attempts did not bring it inside ±400 nA at tt and ss (doc/design_notes.rst). The supply row
+waits for the decimator's share, and the model, the decimator and its flow, the layout and the
+datasheet are not built yet. doc/results.rst holds the long runs (spectra, whole-loop offset and
+mismatch sine, crossings, recovery, clamps), the offset budget and each bench's run time. CI took
+88.7 minutes on a shared machine, far over the 30 minutes we allow.
 
 ## Use
 
