@@ -41,7 +41,7 @@ make target outside CI. Rows marked *missed* fail and stand in `signoff/pending`
 | Modulator supply current, 1.8 V | 563.2 uA | | | at most 600 uA with the decimator | CI, supply (modulator_current) |
 | First and second integrator DC gain | 43.7 / 45.2 dB | 49.1 / 48.9 dB | 45.6 / 54.8 dB | at least 40 dB (our own rows) | CI, integrator_gain |
 | First integrator gain bow over the -6 dBFS states | 0.10 % | 0.46 % | 0.32 % | at most 1.5 % (our own row) | CI, integrator_linearity |
-| First integrator tilt in each chop phase, 3 sigma of 30 samples | ±5.4 / ±5.9 %, *missed* | ±10.4 / ±11.2 %, *missed* | ±6.5 / ±7.4 %, *missed* | ±0.7 % (our own rows) | CI, integrator_linearity short mode |
+| First integrator tilt in each chop phase, 3 sigma of 30 samples | -5.4 to +5.3 / -5.2 to +5.9 %, *missed* | -10.4 to +10.4 / -11.0 to +11.2 %, *missed* | -6.5 to +6.4 / -6.9 to +7.4 %, *missed* | ±0.7 % (our own rows) | CI, integrator_linearity short mode |
 | Swap-loss growth with the integrand | 0.73 ns/uA, *missed* | 0.77 ns/uA, *missed* | 1.00 ns/uA, *missed* | ±0.15 ns/uA (our own row) | CI, chop_swap at reltol 1e-4 |
 | Swap-loss difference, rising against falling chop / positive against negative integrand | 0.12 / -1.64 ns | 0.04 / -1.07 ns | -0.15 / -2.67 ns, *missed* | ±1.5 ns (our own rows) | CI, chop_swap at reltol 1e-4 |
 | Swap-loss direction difference, 3 sigma of 30 samples | -2.3 to +5.5 ns, *missed* | -45.6 to +44.6 ns, *missed*, not resolved | -3.1 to +6.1 ns, *missed* | ±1.5 ns (our own row) | CI, chop_swap short mode |
