@@ -142,6 +142,17 @@ Three runs started on the trimmed cells with earlier versions of the two-path sp
 chop at every clock and one with it held, were cut off unfinished, two by the end of a working session
 and one when the machine was shut down. They gave no figure and are not counted.
 
+Mismatch spectra
+----------------
+``make spectrum RECORD=2048 CYCLES=4`` on the nominal circuit and with ``SAMPLES=2 SEED=1`` (samples
+10001 and 10002) were started side by side at 03:27 UTC on commit dbbcb37, the circuit on main with
+both integrators chopped, one thread each. They shared the machine with CI and three block trials,
+and had run 4 h 21 min of ngspice time each at 07:48 UTC without finishing. They end with the working
+session, so they give no figure. Earlier 2,048-clock runs of the same record took 170 to 307 minutes
+with the second integrator unchopped. The chopped second integrator switches at every clock edge,
+which we take to be why these runs are longer. The review's figures under F1 (56.18 dB nominal,
+46.80 and 46.45 dB with two samples, commit 09ab953, second integrator unchopped) remain the only mismatch spectra, and the swap window's mismatch spectra were not run.
+
 Offset
 ------
 The offset row judges the mean of 30 mismatch samples plus and minus three standard deviations, and
