@@ -268,3 +268,9 @@ with its failing case, its severity, the fix and the bench or run that covers it
      - moderate
      - Each integrator is fitted as a whole from its capacitor currents in both chop phases.
      - the model (not built yet), held against integrator_gain and integrator_linearity
+   * - G1
+     - +19 uA DC from a supply ramp, and a clock started after the supply, fail; the documents
+       claimed recovery and start-up without conditions.
+     - moderate
+     - Documents name the conditions; both cases listed failing.
+     - signoff/pending, recovery

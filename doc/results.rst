@@ -629,9 +629,12 @@ clocks after the event.
    * - Case
      - tt_027C_1v80
      - ss_n40C_1v62 at 85 C (1.62 V)
-   * - +19 uA DC
+   * - +19 uA DC, from capacitors at balance
      - 0 clocks (largest state 15.7 uA)
      - not recovered (a run of 98 ones)
+   * - +19 uA DC, from a supply ramp with the input applied
+     - fails
+     - not run
    * - -19 uA DC
      - not recovered (largest state 58.7 uA)
      - not recovered (39.6 uA)
@@ -648,8 +651,10 @@ clocks after the event.
      - 61 clocks
      -
 
-Samples 2 and 3 were not run. The cause of the failures is the D1 stage's cut-off of the second
-integrator's input (design notes), and the fix is not built yet.
++19 uA DC recovers at once from capacitors at balance, and fails from a supply ramp with the input
+applied. make recovery starts every case from capacitors at balance, so the supply-ramp case is not
+one of its runs. Samples 2 and 3 were not run. The cause of the failures is the D1 stage's cut-off of
+the second integrator's input (design notes), and the fix is not built yet.
 
 Clamps
 ------

@@ -1,8 +1,9 @@
 # kamber-loop
 
 kamber-loop is a current-input, second-order continuous-time sigma-delta modulator on SKY130. It
-digitises a ±20 uA sensor current at a 1 MHz clock with an oversampling ratio of 64 (a 7.8 kHz band),
-and its 1-bit stream is meant for a sinc2 decimator by 64. The loop filter,
+digitises a ±20 uA sensor current (DC inputs near ±19 uA are not converted yet, see Results) at a
+1 MHz clock with an oversampling ratio of 64 (a 7.8 kHz band), and its 1-bit stream is meant for a
+sinc2 decimator by 64. The loop filter,
 H(s) = (1 + 1.5sT)/(sT)², works on currents in the square-root domain: each integrator is a
 pseudo-differential pair of translinear loops (squarer/divider and geometric-mean cells of
 nfet_01v8_lvt), so the signal is never turned into a voltage and back. Both integrators' cell
@@ -18,6 +19,8 @@ noise.
             |                          +------------------+-- chop toggle (kit flip-flop) <-- clk (kit buffer)
  iref --> bias --> cascode gate lines nb nc pb pc to every block
 ```
+
+iref takes a 10 uA reference current into the pin, from a current source of 10 MOhm or more.
 
 ## Results
 
@@ -37,7 +40,7 @@ make target outside CI. Rows marked *missed* fail and stand in `signoff/pending`
 | Squarer/divider phase margin, worst (Iy, Ix) pair | 60.8 deg | 62.4 deg | 60.9 deg | at least 45 deg | CI, squarer_divider_loop |
 | Buffered-diode phase margin | 59.3 deg | 63.6 deg | 60.9 deg | at least 45 deg | CI, buffered_diode_loop |
 | Comparator loop phase margin, worst sign | 64.0 deg | 103.2 deg | 59.0 deg | at least 45 deg | CI, comparator_loop |
-| Start-up from a supply ramp | 11.2 us | 12.2 us | 9.9 us | at most 100 us | CI, startup |
+| Start-up from a supply ramp, clock running from the start | 11.2 us | 12.2 us | 9.9 us | at most 100 us | CI, startup |
 | Modulator supply current, 1.8 V | 563.2 uA | | | at most 600 uA with the decimator | CI, supply (modulator_current) |
 | First and second integrator DC gain | 43.7 / 45.2 dB | 49.1 / 48.9 dB | 45.6 / 54.8 dB | at least 40 dB (our own rows) | CI, integrator_gain |
 | First integrator gain bow over the -6 dBFS states | 0.10 % | 0.46 % | 0.32 % | at most 1.5 % (our own row) | CI, integrator_linearity |
@@ -53,7 +56,11 @@ make target outside CI. Rows marked *missed* fail and stand in `signoff/pending`
 The whole-loop offset holds both integrators, the D1 stage and both dac pairs at the loop's own null
 with each sample's mismatch. About half of it at ss follows the unchopped D1 stage, and the rest is
 the share of the first integrator's per-phase offsets (about 21 uA at 3 sigma) that chopping leaves.
-Three attempts did not bring it inside ±400 nA at tt and ss (doc/design_notes.rst). The supply row
+Three attempts did not bring it inside ±400 nA at tt and ss (doc/design_notes.rst). DC inputs near
+full scale are not converted yet. -19 uA at tt and ±19 uA at slow, hot and 1.62 V fail, and so does
++19 uA at tt when the loop starts from a supply ramp with the input applied. After such an input the
+loop does not return to a correct stream within the run (make recovery). A clock that starts after
+the supply fails as the clock-stop case of make recovery does. The supply row
 waits for the decimator's share, and the model, the decimator and its flow, the layout and the
 datasheet are not built yet. doc/results.rst holds the long runs (spectra, whole-loop offset and
 mismatch sine, crossings, recovery, clamps), the offset budget and each bench's run time. CI took
